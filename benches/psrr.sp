@@ -1,0 +1,32 @@
+* RHOTA supply rejection
+
+vin VIN 0 dc {vdd} ac 1
+.include benches/rhota_env.spice
+
+* Normal mode, stored code 0
+rclk CLK 0 10k
+rtest TEST 0 10k
+rtrim4 TRIM4 0 10k
+rtrim3 TRIM3 0 10k
+rtrim2 TRIM2 0 10k
+rtrim1 TRIM1 0 10k
+rtrim0 TRIM0 0 10k
+
+* Load
+iload VOUT 0 dc 1m
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Sweep VIN to VOUT at 1 mA
+ac dec 20 10 100meg
+let rejection = -db(v(VOUT))
+meas ac psrr_1k find rejection at=1k
+meas ac psrr_100k find rejection at=100k
+echo "psrr_1k_db = $&psrr_1k"
+echo "psrr_100k_db = $&psrr_100k"
+wrdata psrr_curve.dat rejection
+.endc
+.end

@@ -1,0 +1,28 @@
+* RHOTA quiescent current
+
+vin VIN 0 {vdd}
+.include benches/rhota_env.spice
+
+* Normal mode, stored code 0, clock stopped
+rclk CLK 0 10k
+rtest TEST 0 10k
+rtrim4 TRIM4 0 10k
+rtrim3 TRIM3 0 10k
+rtrim2 TRIM2 0 10k
+rtrim1 TRIM1 0 10k
+rtrim0 TRIM0 0 10k
+
+.control
+option numdgt=8
+
+* Settle with no load, then average the supply current
+tran 50n 600u
+meas tran supply avg i(vin) from=500u to=600u
+meas tran vout_early find v(VOUT) at=500u
+meas tran vout_late find v(VOUT) at=600u
+let iq = -supply * 1e6
+let drift = abs(vout_late - vout_early) * 1000
+echo "iq_ua = $&iq"
+echo "settle_drift_mv = $&drift"
+.endc
+.end

@@ -1,0 +1,106 @@
+"""RHOTA measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()}")
+    if not header or not rows:
+        raise MeasureError(f"{path}: no data")
+    widths = {len(row) for row in rows}
+    if widths != {len(header)}:
+        raise MeasureError(f"{path}: rows of {sorted(widths)} fields under {len(header)} names")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    return header, data
+
+
+def read_columns(path):
+    """Return the scale and each vector, pairing repeated names as real and imaginary parts."""
+    header, data = read_wrdata(path)
+    scale = data[:, 0]
+    columns = {}
+    index = 1
+    while index < len(header):
+        name = header[index].lower()
+        if index + 1 < len(header) and header[index + 1].lower() == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return scale, columns
+
+
+def tian_loop_gain(voltage_input, voltage_return, probe_current):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    voltage_input and voltage_return are the node voltages on the loop's input
+    and return sides in the voltage run, probe_current the current through the
+    series probe (input side to return side) in the current run with a unit
+    current injected on the input side.
+    """
+    voltage_gain = -voltage_return / voltage_input
+    current_gain = probe_current / (1 - probe_current)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and the crossover frequency of a loop gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size:
+        raise MeasureError("loop gain needs matching frequency and gain vectors")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at {frequency[0]:.3g} Hz")
+    if np.real(gain[0]) <= 0:
+        raise MeasureError("loop gain is not negative feedback at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below one")
+    upper = below[0]
+    lower = upper - 1
+    phase = np.unwrap(np.angle(gain))
+    log_magnitude = np.log(magnitude[[lower, upper]])
+    share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    log_frequency = np.log(frequency[[lower, upper]])
+    crossover = math.exp(log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
+    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
+    return 180.0 + math.degrees(crossing_phase), crossover
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("SIGNOFF_DIR is not set to a folder")
+    return folder
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,225 @@
+"""Tests of the RHOTA measurement code"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import rhota_measure  # noqa: E402
+import startup_settle  # noqa: E402
+import trim_search  # noqa: E402
+from rhota_measure import MeasureError  # noqa: E402
+
+
+def two_pole(frequency, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def two_pole_margin(dc_gain, first, second):
+    frequency = np.logspace(0, 10, 200001)
+    magnitude = np.abs(two_pole(frequency, dc_gain, first, second))
+    crossover = frequency[np.argmin(np.abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second)), crossover
+
+
+# Phase margin of known loops
+@pytest.mark.parametrize("second", [1e6, 3e6, 1e7])
+def test_phase_margin_two_pole(second):
+    frequency = np.logspace(1, 9, 801)
+    gain = two_pole(frequency, 1000, 1e3, second)
+    margin, crossover = rhota_measure.phase_margin(frequency, gain)
+    expected, expected_crossover = two_pole_margin(1000, 1e3, second)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    frequency = np.logspace(0, 9, 901)
+    margin, crossover = rhota_measure.phase_margin(frequency, 1e4 / (1 + 1j * frequency / 100))
+    assert margin == pytest.approx(90, abs=0.2)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(MeasureError):
+        rhota_measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_phase_margin_refuses_no_crossing():
+    frequency = np.logspace(1, 5, 401)
+    with pytest.raises(MeasureError):
+        rhota_measure.phase_margin(frequency, two_pole(frequency, 1000, 1e6, 1e7))
+
+
+def test_phase_margin_refuses_ragged_input():
+    with pytest.raises(MeasureError):
+        rhota_measure.phase_margin([1.0, 2.0, 3.0], [10.0, 1.0])
+    with pytest.raises(MeasureError):
+        rhota_measure.phase_margin([3.0, 2.0, 1.0], [10.0, 1.0, 0.1])
+
+
+# Tian probe against a loop of known gain
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_tian_two_pole_in_ngspice(tmp_path):
+    shutil.copy(os.path.join(HERE, "cases", "two_pole_loop.sp"), tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "two_pole_loop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, voltage = rhota_measure.read_columns(str(tmp_path / "two_pole_voltage.dat"))
+    _, current = rhota_measure.read_columns(str(tmp_path / "two_pole_current.dat"))
+    gain = rhota_measure.tian_loop_gain(voltage["v(fba)"], voltage["v(last)"], current["i(vprobe)"])
+    # gm R1 = 100 and the stages' poles at 100 kHz and 1 MHz
+    assert abs(gain[0]) == pytest.approx(100, rel=0.01)
+    margin, crossover = rhota_measure.phase_margin(frequency, gain)
+    expected, expected_crossover = two_pole_margin(100, 1e5, 1e6)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+
+
+# Data files
+def test_read_columns_pairs_complex(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1 2 3 4 5\n 10 6 7 8 9\n")
+    scale, columns = rhota_measure.read_columns(str(path))
+    assert list(scale) == [1, 10]
+    assert columns["v(a)"][1] == 6 + 7j
+    assert columns["v(b)"][0] == 4 + 5j
+
+
+def test_read_columns_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        rhota_measure.read_columns(str(tmp_path / "none.dat"))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 1 2\n 2 nan?\n")
+    with pytest.raises(MeasureError):
+        rhota_measure.read_columns(str(garbled))
+    ragged = tmp_path / "ragged.dat"
+    ragged.write_text(" time v(a)\n 1 2\n 2\n")
+    with pytest.raises(MeasureError):
+        rhota_measure.read_columns(str(ragged))
+    empty = tmp_path / "empty.dat"
+    empty.write_text(" time v(a)\n")
+    with pytest.raises(MeasureError):
+        rhota_measure.read_columns(str(empty))
+
+
+# Start-up
+def ramp_wave(peak_time, settle_time, peak):
+    time = np.linspace(0, 300e-6, 3001)
+    vout = np.where(time < peak_time, 1.2 * time / peak_time, 1.2)
+    bump = (time >= peak_time) & (time < settle_time)
+    vout = np.where(bump, 1.2 + (peak - 1.2) * (settle_time - time) / (settle_time - peak_time), vout)
+    return time, vout
+
+
+def test_startup_known_peak_and_settle():
+    time, vout = ramp_wave(80e-6, 120e-6, 1.25)
+    peak, settle, final = startup_settle.startup_figures(time, vout)
+    assert peak == pytest.approx(1.25, abs=1e-3)
+    assert final == pytest.approx(1.2, abs=1e-6)
+    # the bump falls through 20 mV at 2/5 of its length from its end
+    assert settle == pytest.approx(120e-6 - 40e-6 * 0.4, abs=0.2e-6)
+
+
+def test_startup_takes_the_last_excursion():
+    time, vout = ramp_wave(80e-6, 90e-6, 1.25)
+    late = (time > 200e-6) & (time < 210e-6)
+    vout = np.where(late, 1.15, vout)
+    _, settle, _ = startup_settle.startup_figures(time, vout)
+    assert settle == pytest.approx(210e-6, abs=0.2e-6)
+
+
+def test_startup_refuses_unsettled_and_short():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasureError):
+        startup_settle.startup_figures(time, 1.2 + 0.05 * np.sin(time * 2e6))
+    with pytest.raises(MeasureError):
+        startup_settle.startup_figures(time[:5], time[:5])
+
+
+# Trim figures
+def linear_sweep(offset_mv, step_mv=4.0):
+    return {index: 1.2 + (offset_mv + (index - 16) * step_mv) / 1000 for index in range(32)}
+
+
+def test_code_mapping():
+    assert trim_search.index_of(0) == 16
+    assert trim_search.index_of(-16) == 0
+    assert trim_search.index_of(15) == 31
+    assert trim_search.code_of(16) == 0
+    assert trim_search.code_of(0) == -16
+    assert trim_search.code_of(31) == 15
+
+
+@pytest.mark.parametrize("offset_mv, closest", [(9.0, 14), (-9.0, 18), (1.5, 16)])
+def test_trim_closest_code_both_sides(offset_mv, closest):
+    sweep = linear_sweep(offset_mv)
+    after = {"0p1": 1.2011, "1": 1.2010, "5": 1.2007}
+    figures = trim_search.trim_figures(closest, sweep, after)
+    assert figures["closest_index"] == closest
+    assert figures["code_error"] == 0
+    assert figures["untrimmed_mv"] == pytest.approx(offset_mv)
+    assert figures["error_1ma_mv"] == pytest.approx(1.0)
+    assert figures["error_mv"] == pytest.approx([1.1, 1.0, 0.7])
+
+
+@pytest.mark.parametrize("found, error", [(12, 2), (16, 2), (15, 1)])
+def test_trim_code_error_in_both_orders(found, error):
+    figures = trim_search.trim_figures(found, linear_sweep(8.0), {"0p1": 1.2, "1": 1.2, "5": 1.2})
+    assert figures["closest_index"] == 14
+    assert figures["code_error"] == error
+
+
+def test_trim_error_sign():
+    low = trim_search.trim_figures(16, linear_sweep(0), {"0p1": 1.19, "1": 1.19, "5": 1.19})
+    assert low["error_1ma_mv"] == pytest.approx(-10)
+    assert low["step_min_mv"] == pytest.approx(4.0)
+
+
+def test_trim_refuses_incomplete_input():
+    sweep = linear_sweep(0)
+    del sweep[7]
+    with pytest.raises(MeasureError):
+        trim_search.trim_figures(16, sweep, {"0p1": 1.2, "1": 1.2, "5": 1.2})
+    with pytest.raises(MeasureError):
+        trim_search.trim_figures(16, linear_sweep(0), {"1": 1.2})
+    with pytest.raises(MeasureError):
+        trim_search.trim_figures(40, linear_sweep(0), {"0p1": 1.2, "1": 1.2, "5": 1.2})
+
+
+def test_logic_level():
+    assert trim_search.logic_level(1.75, 1.8) == 1
+    assert trim_search.logic_level(0.05, 1.8) == 0
+    with pytest.raises(MeasureError):
+        trim_search.logic_level(0.9, 1.8)
+
+
+def test_parse_log_refuses_failures():
+    assert trim_search.parse_log("search_done = 1.8\nsweep_3 = 1.19\n") == {"search_done": 1.8, "sweep_3": 1.19}
+    with pytest.raises(MeasureError):
+        trim_search.parse_log("Message: d_cosim failed to load simulation binary\nsearch_done = 1.8\n")
+    with pytest.raises(MeasureError):
+        trim_search.parse_log("Error: no such vector\n")
+
+
+def test_figures_from_values_reads_the_code():
+    values = {f"sweep_{index}": value for index, value in linear_sweep(-9).items()}
+    values.update({"search_done": 1.8, "search_vout_1": 1.2, "search_vout_5": 1.2, "search_vout_0p1": 1.2})
+    # index 18 is the closest to 1.2 V for an offset of -9 mV, and code 3 is index 19
+    for bit in range(5):
+        values[f"search_trim{bit}"] = 1.8 if (3 >> bit) & 1 else 0.0
+    figures = trim_search.figures_from_values(values, 1.8)
+    assert figures["code"] == 3
+    assert figures["closest_index"] == 18
+    assert figures["code_error"] == 1
+    values["search_done"] = 0.0
+    with pytest.raises(MeasureError):
+        trim_search.figures_from_values(values, 1.8)
