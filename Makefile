@@ -37,3 +37,36 @@ cosim-smoke: $(COSIM_LIB)
 	@grep -qx 'smoke.done_early = 0' $(SMOKE_DIR)/smoke.log || { echo "cosim-smoke: DONE rose before the fifth decision"; exit 1; }
 	@grep -qx 'smoke.done = 1' $(SMOKE_DIR)/smoke.log || { echo "cosim-smoke: DONE did not rise"; exit 1; }
 	@echo "cosim-smoke: pass, code $(SMOKE_CODE)"
+
+# Python packages that the measurements and their tests import
+PYTHON := python3
+PACKAGES := numpy scipy pytest
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup tools trim pytest test
+
+tools:
+	@for tool in ngspice verilator iverilog signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
+	done
+	@echo "setup: ngspice, verilator, iverilog, signoff and patch found"
+
+setup: tools
+	@echo "setup: installing $(PACKAGES)"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+# Search at typical and print the code and the output before and after trim
+trim: setup cosim
+	signoff sim signoff/rhota.toml trim --corner tt
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run every configuration and print what is still open
+test: setup cosim-smoke pytest
+	@for config in $(CONFIGS); do \
+	  echo "test: signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+	@echo "test: open items in signoff/pending"
+	@cat signoff/pending

@@ -41,19 +41,26 @@ XLP cmpb cmp vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 run
 meas tran supply find v(vin) at=1u
 
-* Score the 1 mV decisions just before each falling edge
+* Score the 1 mV decisions
+* Read CMP just before the falling edge, when the logic takes it, and again at the end of the reset phase, which it must survive.
 echo scoring the 1 mV steps
 compose offset_mv values 1 (-1) (-1) 1 1 (-2) 2 (-3) 3 (-1) 1
 let wrong = 0
 let k = 0
 while k lt 11
   let t_read = 19.99u + k*10u
+  let t_held = 24.99u + k*10u
   meas tran cmp_level find v(cmp) at=$&t_read
+  meas tran cmp_held find v(cmp) at=$&t_held
   let decided = cmp_level gt supply / 2
+  let held = cmp_held gt supply / 2
   let wanted = offset_mv[k] gt 0
   let step_mv = offset_mv[k]
-  echo step $&k at $&step_mv mV reads $&decided
+  echo step $&k at $&step_mv mV reads $&decided and holds $&held
   if decided ne wanted
+    let wrong = wrong + 1
+  end
+  if held ne wanted
     let wrong = wrong + 1
   end
   let k = k + 1

@@ -6,7 +6,7 @@ RHOTA comparator kickback on VTARGET
 * Supply
 VVIN vin 0 {vdd}
 
-* Regulator output with its load capacitor
+* Regulator output with its output resistance and load capacitor
 * Step VOUT to 2 mV above and then 2 mV below the target while CLK is low.
 VOUTS outsrc 0 PWL(0 1.2 30.5u 1.2 31.5u 1.202 60.5u 1.202 61.5u 1.198)
 ROUTS outsrc out 20
@@ -32,9 +32,11 @@ XLP cmpb cmp vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .tran 2n 90u 0 10n
 
 .control
+echo running nine clock periods
 run
 
 * Measure the kick after the first period
+echo measuring the kick on VTARGET
 meas tran tgt_settled find v(tgt) at=29.99u
 meas tran tgt_max max v(tgt) from=10u to=90u
 meas tran tgt_min min v(tgt) from=10u to=90u
@@ -47,6 +49,7 @@ end
 echo kick_mv = $&kick
 
 * Read CMP before a falling edge in each phase
+echo reading CMP at 2 mV above and below
 meas tran supply find v(vin) at=1u
 meas tran cmp_at_high find v(cmp) at=59.99u
 meas tran cmp_at_low find v(cmp) at=89.99u

@@ -143,6 +143,9 @@ def deck_text(root, header, netlist, supply):
     lines += [
         "cdone DONE 0 2f",
         "",
+        "* Resolve the comparator to well under 1 mV",
+        ".option reltol=1e-4",
+        "",
         ".control",
         "option numdgt=8",
         "",
@@ -232,6 +235,8 @@ def main():
     for value in figures["error_mv"]:
         print(f"error_mv = {value:.3f}")
     print(f"untrimmed_mv = {figures['untrimmed_mv']:.3f}")
+    print(f"vout_untrimmed_v = {TARGET + figures['untrimmed_mv'] / 1000:.5f}")
+    print(f"vout_trimmed_v = {TARGET + figures['error_1ma_mv'] / 1000:.5f}")
     print(f"step_min_mv = {figures['step_min_mv']:.3f}")
     print(f"step_max_mv = {figures['step_max_mv']:.3f}")
     print(f"valid_min_frac = {figures['valid_min_frac']:.3f}")

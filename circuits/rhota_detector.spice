@@ -10,12 +10,12 @@ XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 
 * Low threshold inverter, choked high
 XMPCL LOW_TOP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA
-XMPIL LOW GATE LOW_TOP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only, strongly on at VTL
-XMNIL LOW GATE VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247 ps=247 $ wide and 0.5 long, keeps VTL under the 5 mA gate at ss and cold and above 150 mV at ff and hot
+XMPIL LOW GATE LOW_TOP VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide enough to stay out of the way at VTL on a 1.15 V supply
+XMNIL LOW GATE VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ wide and 0.5 long, keeps VTL under the 5 mA gate at ss and cold and above 150 mV at ff and hot
 
 * High threshold inverter, choked low
-XMPIH HIGH GATE VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.17 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ pass device length and 10 um fingers at 1 nA/um, a quarter of its no-load density
-XMNIH HIGH GATE HIGH_FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only, strongly on at VTH
+XMPIH HIGH GATE VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=0.17 nf=12 ad=34.8 as=34.8 pd=247 ps=247 $ pass device length and 10 um fingers at 0.42 nA/um, a tenth of its no-load density
+XMNIH HIGH GATE HIGH_FOOT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide enough to stay out of the way at VTH on a 1.15 V supply
 XMNCH HIGH_FOOT IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA
 
 * Complement of the low inverter, choked low

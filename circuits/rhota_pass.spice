@@ -3,13 +3,14 @@
 .subckt rhota_pass VIN VSS GATE VOUT ISENSE
 
 * Pass device
-XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5000 L=0.17 nf=500 ad=750 as=775 pd=5300 ps=5600 $ 5 mA at 1.6 V, ss, -40 C with GATE about 140 mV above the detector's low threshold; L=0.17 keeps the leakage at ff, 85 C, 1.95 V well under the 20 uA divider current
+XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5000 L=0.17 nf=500 ad=750 as=775 pd=5300 ps=5600 $ 5 mA at ss, -40 C, 1.6 V with GATE 140 mV over the detector's low threshold
+* L is 0.17 um, not the minimum, because at 0.15 um the ff, 85 C, 1.95 V leakage reaches 10 uA and outruns the divider current at no load.
 
-* Replica at 1/25
-XMR ISENSE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.17 nf=40 ad=60 as=62 pd=424 ps=448 $ 1/12.5 of the pass device, about 40 uA of adaptive bias at 1 mA in spite of its small VSD
+* Replica
+XMR ISENSE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=400 L=0.17 nf=40 ad=60 as=62 pd=424 ps=448 $ 1/12.5 of the pass device, 20 to 40 uA of adaptive bias at 1 mA
 
 * Miller capacitor
-XCC0 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 8 units of 30 x 30 um give 14.4 pF for pole splitting
+XCC0 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ eight 30 x 30 um units, 14.4 pF, over three times the pass gate's 4.4 pF
 XCC1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC3 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -19,7 +20,7 @@ XCC6 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC7 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * Wire loads, estimated
-CWG GATE VSS 300f $ estimate for the gate route across the pass array and to the amplifier and detector
-CWO VOUT VSS 300f $ estimate for the output route
+CWG GATE VSS 300f $ gate route across the pass array, to the amplifier and the detector
+CWO VOUT VSS 300f $ output route
 
 .ends rhota_pass

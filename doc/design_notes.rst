@@ -1,0 +1,44 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the circuit or bench. Figures are from the schematic at the corner named.
+
+Pass device drive at ss, -40 C
+------------------------------
+
+A pass device of 3 mm at L = 0.15 um still needed VSG = 1.01 V for 5 mA at ss, -40 C and 1.6 V, because |Vth| of pfet_01v8 is near 0.9 V there. The planned VSG of 0.95 V would take over 10 mm. The real requirement is the detector margin, GATE at least 130 mV above the low threshold VTL. The low-threshold inverter now has a wide NMOS (120/0.5 um), which puts VTL near 0.45 V at ss and cold, and the pass device is 5 mm, which leaves its gate at 0.59 V.
+
+Pass device leakage at ff, 85 C, 1.95 V
+---------------------------------------
+
+At L = 0.15 um the 5 mm pass device leaks 10 uA at VSG = 0 and VSD = 0.75 V, more than the divider's planned 5 uA. At no load the loop could not hold VOUT, and the high threshold of the detector could not be placed between the regulating gate and VIN. L = 0.17 um cuts the leakage to 0.55 uA for 30 mV more VSG at ss and cold, and the divider runs at 20 uA, which keeps the pass device 36 times above its leakage at no load.
+
+Cascode bias at full adaptive current
+-------------------------------------
+
+The first cascode bias diodes were 1/4 um long-channel devices. At 5 mA the master current reaches 60 uA, and their VSG rose until VBPC fell to 0.05 V and the folding sources left saturation. The bias diodes now run at eight times the current density of the cascodes, which gives about 75 mV of margin in weak inversion and more in strong inversion.
+
+Replica current
+---------------
+
+The replica shares the pass gate but sits at a VSD of only about 0.1 V behind the current limiter, so at 1/25 of the pass width it gave 22 uA at 1 mA, not 40 uA. It is now 1/12.5 of the pass width.
+
+Miller capacitor and PSRR
+-------------------------
+
+With 25 pF the crossover at 1 mA was 1.6 MHz and the PSRR at 100 kHz 24.2 dB at tt, short of the 28 dB target. With 14.4 pF (over three times the 4.4 pF pass gate) the crossover is 2.8 MHz and the PSRR 28.8 dB, and the phase margin stays above 68 degrees at every load and corner.
+
+Trim steps
+----------
+
+With 31 identical units the output moves as 1/R of the lower leg, so the steps ran from 2.3 mV at index 0 to 7.9 mV at index 31 and the range was -48 to +85 mV. The units are now graded in length, from 7.9 um next to tap 0 to 1.4 um next to tap 31, and the fixed part is trimmed by the 164 ohm switch path. The steps are 3.99 to 4.02 mV and the range is -64 to +60 mV at all three corners (divider alone, VOUT forced).
+
+Tap switch resistance
+---------------------
+
+With one 10/0.15 um switch a level, the path reached 424 ohm, 1.35% of the lower leg at tap 31. The levels nearer VSS have fewer branches, so they now take 1, 1, 2, 2 and 4 parallel 15/0.15 um devices, and the path is at most 0.54% at ff_hot.
+
+Code sweep in its own analyses
+------------------------------
+
+The first trim bench swept the 32 codes in 32 transients after the search. d_cosim drove its outputs only in the first analysis of the session, so every sweep point read the middle tap. The sweep now shares the search's transient, stepping the stored code every 10 us after the search is done.
