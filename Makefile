@@ -43,7 +43,7 @@ PYTHON := python3
 PACKAGES := numpy scipy pytest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tools trim pytest test
+.PHONY: setup tools trim pytest test crossings
 
 tools:
 	@for tool in ngspice verilator iverilog signoff patch; do \
@@ -70,3 +70,12 @@ test: setup cosim-smoke pytest
 	done
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
+
+# Run the short benches once at the crossings outside the sign-off corners
+crossings: setup
+	signoff sim benches/crossings.toml loop
+	signoff sim benches/crossings.toml psrr
+	signoff sim benches/crossings.toml load_step
+	signoff sim benches/crossings.toml flag
+	signoff sim benches/crossings.toml flag_idle
+	signoff sim benches/crossings.toml kick

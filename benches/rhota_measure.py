@@ -78,14 +78,18 @@ def phase_margin(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at {frequency[0]:.3g} Hz")
-    if np.real(gain[0]) <= 0:
-        raise MeasureError("loop gain is not negative feedback at the lowest frequency")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls below one")
     upper = below[0]
     lower = upper - 1
+    # Start the phase between -270 and +90 degrees, so a loop with positive
+    # feedback at low frequency reads a negative margin rather than a large one.
     phase = np.unwrap(np.angle(gain))
+    start = np.angle(gain[0])
+    if start > math.pi / 2:
+        start -= 2 * math.pi
+    phase += start - phase[0]
     log_magnitude = np.log(magnitude[[lower, upper]])
     share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     log_frequency = np.log(frequency[[lower, upper]])

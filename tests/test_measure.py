@@ -47,10 +47,20 @@ def test_phase_margin_single_pole_is_ninety():
     assert crossover == pytest.approx(1e6, rel=0.01)
 
 
-def test_phase_margin_refuses_positive_feedback():
+def test_phase_margin_of_positive_feedback_is_negative():
     frequency = np.logspace(1, 9, 801)
-    with pytest.raises(MeasureError):
-        rhota_measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+    expected, _ = two_pole_margin(1000, 1e3, 1e6)
+    margin, _ = rhota_measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+    assert margin == pytest.approx(expected - 180, abs=0.3)
+    assert margin < 0
+
+
+def test_phase_margin_below_a_dominant_pole():
+    # the sweep starts well above the dominant pole, where the phase is already near -90 degrees
+    frequency = np.logspace(3, 9, 601)
+    margin, _ = rhota_measure.phase_margin(frequency, two_pole(frequency, 1e6, 1.0, 3e6))
+    expected, _ = two_pole_margin(1e6, 1.0, 3e6)
+    assert margin == pytest.approx(expected, abs=0.3)
 
 
 def test_phase_margin_refuses_no_crossing():
