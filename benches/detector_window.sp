@@ -30,11 +30,19 @@ meas tran high_rising find v(GATE) when v(VALID)=v(HALF) fall=1
 meas tran high_falling find v(GATE) when v(VALID)=v(HALF) rise=2
 meas tran low_falling find v(GATE) when v(VALID)=v(HALF) fall=2
 
+* Count VALID edges, which must be four on one sweep without chatter
+let above = v(VALID) gt v(HALF)
+let count = length(above)
+let later = above[1,count-1]
+let earlier = above[0,count-2]
+let edges = mean(abs(later - earlier)) * (count - 1)
+
 * Report the two edges on which VALID falls, the others under their own names
 echo "vtl_v = $&low_falling"
 echo "vth_v = $&high_rising"
 echo "vtl_rising_gate_v = $&low_rising"
 echo "vth_falling_gate_v = $&high_falling"
+echo "valid_edges = $&edges"
 .endc
 
 .end

@@ -8,7 +8,7 @@ XMB1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XMB2 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS bias diode at 1 uA
 
 * Detector bias
-XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, 1/20 of the bias diode's W/L
+XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 55 nA at W/L of 1/20 of the bias diode; at 0.42 um wide the narrow-width shift gave 180 nA
 
 * Fixed share of the master current
 XMF0 MASTER VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, keeps the loop alive at no load

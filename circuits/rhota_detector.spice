@@ -18,6 +18,13 @@ XMPIH HIGH GATE VIN VIN sky130_fd_pr__pfet_01v8 w=120 l=0.17 nf=12 ad=34.8 as=34
 XMNIH HIGH GATE HIGH_FOOT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide enough to stay out of the way at VTH on a 1.15 V supply
 XMNCH HIGH_FOOT IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA
 
+* Input hysteresis driven back from VALID
+* Add one unit of current to each input inverter on the side that holds the present state, so a gate creeping through a threshold trips the flag once. VTH moves toward VIN by nVt*ln(4/3) while VALID is high, and VTL rises by nVt*ln(5/4) while it is low.
+XMPHKC HIGH_KEEP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
+XMNHK HIGH_KEEP VALID HIGH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, conducts only once HIGH has left VIN
+XMPLKC LOW_KEEP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
+XMPLK LOW VALID LOW_KEEP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+
 * Complement of the low inverter, choked low
 XMPLN LOW_N LOW VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 XMNLN LOW_N LOW LOW_N_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
@@ -40,6 +47,13 @@ XMNX2 XNOR_DN1 HIGH_N XNOR_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XMNX3 XNOR LOW_N XNOR_DN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 XMNX4 XNOR_DN2 HIGH XNOR_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 XMCX XNOR_FOOT IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA
+
+* XNOR keepers driven back from VALID
+* Feed a quarter of the choke current back into XNOR, so the flag latches once it moves. Without it the Miller kick from a falling VALID pulls XNOR back and the flag chatters while the gate creeps through VTH.
+XMPKC XNOR_KEEP_UP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
+XMPK XNOR VALID XNOR_KEEP_UP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XMNK XNOR VALID XNOR_KEEP_DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XMNKC XNOR_KEEP_DN IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
 
 * Output inverter, choked high
 * The choke sits on the pull-up, so VALID falls at full strength when the gate saturates and rises at 50 nA.

@@ -42,3 +42,8 @@ Code sweep in its own analyses
 ------------------------------
 
 The first trim bench swept the 32 codes in 32 transients after the search. d_cosim drove its outputs only in the first analysis of the session, so every sweep point read the middle tap. The sweep now shares the search's transient, stepping the stored code every 10 us after the search is done.
+
+Detector bias current
+---------------------
+
+The 50 nA source for the detector's chokes was first a 0.42/4 um PMOS on the 1 uA bias line, 1/19 of the bias diode's W/L. It gave 180 nA at tt, because a 0.42 um pfet_01v8 has a lower threshold than the 4 um diode. It is now 2/20 um (20 um is the longest length the models cover), which gives 58 nA at tt and 56 to 59 nA at ss, -40 C and ff, 85 C.
