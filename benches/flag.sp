@@ -3,14 +3,8 @@
 vin VIN 0 {vdd}
 .include benches/rhota_env.spice
 
-* Normal mode, stored code 0
-rclk CLK 0 10k
-rtest TEST 0 10k
-rtrim4 TRIM4 0 10k
-rtrim3 TRIM3 0 10k
-rtrim2 TRIM2 0 10k
-rtrim1 TRIM1 0 10k
-rtrim0 TRIM0 0 10k
+* Normal mode
+.include benches/rhota_normal.spice
 
 * Loads of 0.1, 1 and 5 mA, then none
 iload VOUT 0 dc 100u pwl(0 100u 100u 100u 101u 1m 200u 1m 201u 5m 300u 5m 301u 0)

@@ -4,14 +4,8 @@ vin VIN vline {vdd}
 vline vline 0 dc 0 pulse(0 0 1 1u 1u 1 2)
 .include benches/rhota_env.spice
 
-* Normal mode, stored code 0
-rclk CLK 0 10k
-rtest TEST 0 10k
-rtrim4 TRIM4 0 10k
-rtrim3 TRIM3 0 10k
-rtrim2 TRIM2 0 10k
-rtrim1 TRIM1 0 10k
-rtrim0 TRIM0 0 10k
+* Normal mode
+.include benches/rhota_normal.spice
 
 * Load from 0.1 to 5 mA in 1 us and back
 iload VOUT 0 dc 100u pwl(0 100u 40u 100u 41u 5m 80u 5m 81u 100u)

@@ -5,8 +5,13 @@
 * Bias from IBDET
 * The choke family is built from one unit of W=1 L=8, so every mirror ratio is a count of units.
 XMNB IBDET IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ four units so a four-unit choke copies the full 50 nA
-XMNL PBIAS IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA keeps the PMOS bias leg cheap
-XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, so a four-unit PMOS choke carries 50 nA
+XMNL PBIAS IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ four units, 50 nA, so PBIAS recovers from a kick within a microsecond
+XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ four units, matched to each PMOS choke
+
+* Bias line bypass
+* Hold both bias lines against the charge that the chokes and keepers dump when their drains swing. Without it a VALID edge kicks the choke currents by tens of percent and VALID can glitch as it rises.
+XCNB IBDET VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF, four times the gate load on IBDET
+XCPB PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF, referred to VIN so the PMOS chokes follow the supply
 
 * Low threshold inverter, choked high
 XMPCL LOW_TOP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA

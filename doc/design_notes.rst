@@ -47,3 +47,23 @@ Detector bias current
 ---------------------
 
 The 50 nA source for the detector's chokes was first a 0.42/4 um PMOS on the 1 uA bias line, 1/19 of the bias diode's W/L. It gave 180 nA at tt, because a 0.42 um pfet_01v8 has a lower threshold than the 4 um diode. It is now 2/20 um (20 um is the longest length the models cover), which gives 58 nA at tt and 56 to 59 nA at ss, -40 C and ff, 85 C.
+
+Comparator latch memory
+-----------------------
+
+The first SR latch took the StrongARM outputs on the upper NMOS of its NAND stacks, so their gate load depended on the latch state and the comparator repeated its previous answer at 2 mV. The outputs now drive the lower NMOS, whose inner node sits at VSS in either state.
+
+Comparator resolution and simulator tolerance
+---------------------------------------------
+
+At ngspice's default reltol the node voltages are good to about 1 mV, and three of five decisions at -1 mV read high. The comparator benches set reltol to 1e-5 and the trim bench to 1e-4, at which the 1 mV decisions are right.
+
+Comparator kick and offset
+--------------------------
+
+With 11 pF of MIM on VTARGET and a fast tail, the kick was 1.23 mV. A weak tail (0.42/4 um) and an NMOS gate capacitor under the MIM bring it to 0.57 to 0.73 mV at the three corners. Input devices of 4 um2 gave an offset sigma of 2.5 to 2.8 mV in 10 and 20 samples, too close to 3 mV, so they are 8 um2 (1.8 to 1.9 mV).
+
+Comparator idle leakage
+-----------------------
+
+The PMOS that are off while TEST is low leaked 237 nA at ff, 85 C at L = 0.15 um. At L = 0.25 um the idle current is 0.1 nA.

@@ -65,5 +65,5 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 11
      - Passives against transistors. Fast transistors with low Cc and high resistors raise the crossover, lower the output pole and the feedback pole together.
      - may break phase_margin
-     - The crossings with passives opposed to the transistors are run for the loop, load_step and psrr benches before the corners are closed.
-     - make crossings, results in doc/design_notes.rst
+     - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic: the least phase margin was 64.0 degrees (ss, -40 C, low passives, no load) and the largest undershoot 139 mV (ff, 85 C, high resistors, low capacitors).
+     - make crossings (benches/crossings.toml), outside CI
