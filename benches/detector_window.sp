@@ -18,6 +18,9 @@ xdetector VIN 0 GATE IBDET VALID rhota_detector
 xloadp LOAD VALID BENCH BENCH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xloadn LOAD VALID 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Integrate with Gear. Trapezoidal ringing on the fast VALID edge overshoots the rails and shows as false edges.
+.options method=gear
+
 .control
 set noaskquit
 save v(GATE) v(VALID) v(HALF)

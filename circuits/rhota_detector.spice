@@ -9,7 +9,7 @@ XMNL PBIAS IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd
 XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ four units, matched to each PMOS choke
 
 * Bias line bypass
-* Hold both bias lines against the charge that the chokes and keepers dump when their drains swing. Without it a VALID edge kicks the choke currents by tens of percent and VALID can glitch as it rises.
+* Hold both bias lines against the charge that the chokes and keepers dump when their drains swing. Without it a VALID edge moves IBDET by 20 mV and PBIAS by 25 mV, which shifts every choke current by tens of percent just as the flag decides.
 XCNB IBDET VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF, four times the gate load on IBDET
 XCPB PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF, referred to VIN so the PMOS chokes follow the supply
 
@@ -54,7 +54,7 @@ XMNX4 XNOR_DN2 HIGH XNOR_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 XMCX XNOR_FOOT IBDET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ choke, 50 nA
 
 * XNOR keepers driven back from VALID
-* Feed a quarter of the choke current back into XNOR, so the flag latches once it moves. Without it the Miller kick from a falling VALID pulls XNOR back and the flag chatters while the gate creeps through VTH.
+* Feed a quarter of the choke current back into XNOR, so the flag has hysteresis at VTH at the corners where the HIGH keeper engages only after XNOR has moved.
 XMPKC XNOR_KEEP_UP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
 XMPK XNOR VALID XNOR_KEEP_UP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 XMNK XNOR VALID XNOR_KEEP_DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size

@@ -67,3 +67,23 @@ Comparator idle leakage
 -----------------------
 
 The PMOS that are off while TEST is low leaked 237 nA at ff, 85 C at L = 0.15 um. At L = 0.25 um the idle current is 0.1 nA.
+
+Detector high threshold at ff, 85 C
+-----------------------------------
+
+With a 50 um PMOS the high threshold sat 18 mV below the no-load gate at ff, 85 C, because the detector's PMOS decides at a VSD of about 0.4 V against the pass device's 0.75 V and gets less help from drain bias. At 120 um (0.42 nA/um at its threshold, a tenth of the pass device's no-load density) the 3 sigma spare is 18.6 mV.
+
+Detector low threshold at ss, -40 C
+-----------------------------------
+
+At 120 um the low threshold's NMOS left 21 mV of spare under the 5 mA gate at ss and cold. It is now 200/0.5 um. The series switches of both input inverters went from minimum size to 4 um wide, since at 1.15 V the minimum ones moved the thresholds by about 3 mV a sigma.
+
+Detector chatter and bias kick
+------------------------------
+
+Each VALID edge moved IBDET by 20 mV and the PMOS bias line by 25 mV through the drains of the chokes, which shifted every choke current by tens of percent as the flag decided, and VALID chattered while the gate crept through a threshold. The bias lines now have 4 pF of MIM each, the PMOS bias leg runs at 50 nA, and one-unit keepers driven from VALID give the input inverters and the XNOR some hysteresis. The idle current rose from 113 to 150 nA at tt. The detector_window bench counts VALID edges on a slow ramp, and the flag_edges row holds them at four.
+
+Trapezoidal ringing on VALID
+----------------------------
+
+With the default trapezoidal integration, the fast VALID edge rang to 2.17 V and -0.64 V in the window bench and showed as extra edges. The window bench integrates with Gear.
