@@ -18,7 +18,39 @@ RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200
 
 ## Results
 
-RESULTS
+The table is the specification table of `signoff run signoff/rhota.toml`, run on 2026-12-21 at commit 221882e. Every figure comes from the schematic netlists of the five analog blocks, with junction areas and estimated wire loads, and the trim logic in d_cosim through Verilator. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives), and the trim rows add 10 fixed-seed mismatch samples at each corner. Nothing is drawn or extracted yet, so the rows that the specification judges extracted are shown here on the schematic. The verdict of that run is SIGNOFF OPEN: the rows without a figure belong to parts that are not built yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Output error after trim, at 1 mA | at least -20, at most 20 mV | -4 mV | ss_cold | met on the schematic |
+| Output error after trim, at 1 mA, with mismatch | at least -20, at most 20 mV | -3.98 mV | ss_cold sample 8 | met on the schematic |
+| Search result against the code whose output is closest to 1.200 V, without mismatch | at most 1 codes | 1 codes | tt | met on the schematic |
+| Output error before trim, at 1 mA, with mismatch | at least -40, at most 40 mV | -5.74 mV | ff_hot sample 10 | met on the schematic (stretch) |
+| Output error after trim, 0.1 to 5 mA, typical | at least -20, at most 20 mV | -3.8 mV | tt | met on the schematic |
+| Output error after trim, 0.1 to 5 mA | at least -20, at most 20 mV | -4.07 mV | ss_cold | met on the schematic |
+| Loop phase margin, 0.1 to 5 mA | at least 45 deg | 73.41 deg | tt | met on the schematic |
+| Undershoot for a 0.1 to 5 mA step in 1 us into 100 pF | at most 250 mV | 134.63 mV | ff_hot | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA | at least 20 dB | 27.062 dB | ff_hot | met on the schematic |
+| Supply rejection at 1 kHz and 1 mA | at least 50 dB | 58.949 dB | ff_hot | met on the schematic (stretch) |
+| Output peak while the supply ramps from 0 to VIN in 100 us, 1 mA load | at most 1.3 V | 1.2019 V | ff_hot | met on the schematic |
+| From the start of that ramp until the output stays within 20 mV of its final value | at most 150 us | 85.13 us | ss_cold | met on the schematic |
+| Valid flag in regulation, 1.6 to 1.95 V, 0.1 to 5 mA | at least 0.9 of VIN | 0.99999 of VIN | ff_hot vdd=1.6 | met on the schematic |
+| Valid flag in dropout at 1.15 V, up to 5 mA | at most 0.1 of VIN | 5.3916e-06 of VIN | ff_hot vdd=1.15 | met on the schematic |
+| Detector supply current with its input at mid-rail, bias excluded | at most 400 nA | 171.29 nA | ff_hot | met on the schematic |
+| Quiescent current at no load, comparator idle | at most 80 uA | 26.8 uA | tt | met on the schematic |
+| Verilog-A model against the transistors, output voltage at 0.1, 1 and 5 mA | at most 3 mV | not built yet |  | not measured |
+| Failed cases of the self-checking trim-logic bench | at most 0 cases | not built yet |  | not measured |
+| Outputs still unknown after reset, in Icarus | at most 0 outputs | not built yet |  | not measured |
+| Routing, DRC and antenna violations of the trim logic's layout | at most 0 violations | not built yet |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
+| Loop phase margin with no load, where the pass device carries only the divider current | at least 45 deg | 66.58 deg | ss_cold | met on the schematic |
+| Valid flag in regulation with no load | at least 0.9 of VIN | 0.99999 of VIN | ff_hot vdd=1.6 | met on the schematic |
+| Valid flag with VOUT pulled up from outside until the pass gate saturates at VIN | at most 0.1 of VIN | 3.8472e-06 of VIN | ff_hot vdd=1.6 | met on the schematic |
+| VALID edges while the detector's input ramps from VSS to VIN and back in 10 ms, which is four with no chatter | at least 4, at most 4 edges | 4 edges | tt vdd=1.15 | met on the schematic |
+| Output drift over the window in which the quiescent current is averaged | at most 1 mV | 0 mV | tt | met on the schematic |
+| Kick on VTARGET at the comparator pin, 1 kohm source | at most 1 mV | 0.725 mV | ff_hot | met on the schematic |
+| Wrong comparator decisions for inputs 1 to 3 mV apart, read at the falling edge and at the end of reset | at most 0 decisions | 0 decisions | tt | met on the schematic |
 
 ## Use
 
@@ -30,7 +62,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make test` | runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 
-TIMING
+On a machine with 8 cores, `make test` in a fresh clone took CI_MINUTES minutes, of which the sign-off run took about 6. The 33 trim searches (three corners and 10 mismatch samples at each) are most of it.
 
 ## Ports
 
