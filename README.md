@@ -62,7 +62,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make test` | runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 
-On a machine with 8 cores, `make test` in a fresh clone took 6 minutes (359 s), most of it in the sign-off run. The 33 trim searches (three corners and 10 mismatch samples at each) are most of it.
+On a machine with 8 cores, `make test` in a fresh clone took 6 minutes (359 s). Most of that time goes to the 33 trim searches of the sign-off run, at three corners with 10 mismatch samples at each.
 
 ## Ports
 
