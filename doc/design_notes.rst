@@ -41,7 +41,7 @@ With one 10/0.15 um switch a level, the path reached 424 ohm, 1.35% of the lower
 Code sweep in its own analyses
 ------------------------------
 
-The first trim bench swept the 32 codes in 32 transients after the search. d_cosim drove its outputs only in the first analysis of the session, so every sweep point read the middle tap. The sweep now shares the search's transient, stepping the stored code every 10 us after the search is done.
+The first trim bench swept the 32 codes in 32 transients after the search. d_cosim drove its outputs only in the first analysis of an ngspice run, so every sweep point read the middle tap. The sweep now shares the search's transient, stepping the stored code every 10 us after the search is done.
 
 Detector bias current
 ---------------------
