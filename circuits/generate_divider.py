@@ -28,8 +28,8 @@ o("")
 o("* Complement the trim bits")
 o("* Minimum-length inverters on VIN, PMOS at twice the NMOS, each loaded by up to 0.4 pF of switch gates.")
 for b in range(4, -1, -1):
-    o(mos(f"xinvp{b}", f"trim{b}_b", f"TRIM{b}", "VIN", "VIN", "pfet", 2, 0.15))
-    o(mos(f"xinvn{b}", f"trim{b}_b", f"TRIM{b}", "VSS", "VSS", "nfet", 1, 0.15))
+    o(mos(f"xinvp{b}", f"trim{b}_b", f"TRIM{b}", "VIN", "VIN", "pfet", 2, 0.15, "twice the NMOS for even edges"))
+    o(mos(f"xinvn{b}", f"trim{b}_b", f"TRIM{b}", "VSS", "VSS", "nfet", 1, 0.15, "minimum length, drives up to 0.4 pF"))
 o("")
 o("* Build the upper leg")
 o("* Every resistor is one 1.41/3.14 um unit of 1 kohm, 220 ohm of it in the two heads.")
@@ -38,7 +38,7 @@ o("* Ten units give 10 kohm from VOUT to FB, so 20 uA flows at 1.2 V.")
 node = "VOUT"
 for i in range(10):
     nxt = "FB" if i == 9 else f"up{i+1}"
-    o(f"xrup{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU}")
+    o(f"xrup{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU} $ 1 kohm unit")
     node = nxt
 o("")
 unit_ohm = HEAD_OHM + BODY_OHM_PER_UM * UNIT_LENGTH
@@ -62,16 +62,17 @@ o(f"* {fixed_units} units and one of {fixed_rest} um from FB to tap 31, less the
 node = "FB"
 for i in range(fixed_units):
     nxt = f"low{i+1}"
-    o(f"xrlow{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU}")
+    o(f"xrlow{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU} $ 1 kohm unit")
     node = nxt
-o(f"xrlow{fixed_units} {node} tap31 VSS sky130_fd_pr__res_high_po w=1.41 l={fixed_rest}")
+o(f"xrlow{fixed_units} {node} tap31 VSS sky130_fd_pr__res_high_po w=1.41 l={fixed_rest} $ remainder to tap 31")
 o("")
 o("* Lay the trim string")
 o("* Each step is graded so the output moves by 4 mV a code, since VOUT goes as 1/R of the lower leg.")
 o("* Lengths run from 7.9 um next to tap 0 to 1.4 um next to tap 31, 277.9 ohm of each in the heads.")
 for k in range(31, 0, -1):
     step = length_of(lower_ohm(k - 1) - lower_ohm(k))
-    o(f"xrtrim{k} tap{k} tap{k-1} VSS sky130_fd_pr__res_high_po w=1.41 l={step}")
+    step_mv_text = f"{lower_ohm(k - 1) - lower_ohm(k):.0f} ohm for 4 mV from tap {k - 1} to {k}"
+    o(f"xrtrim{k} tap{k} tap{k-1} VSS sky130_fd_pr__res_high_po w=1.41 l={step} $ {step_mv_text}")
 o("")
 o("* Ground the chosen tap")
 o(f"* Every path has one switch a level. Levels near VSS have fewer branches, so they")
@@ -92,7 +93,7 @@ for b in range(levels):
             gate = f"TRIM{b}" if odd else f"trim{b}_b"
         for p in range(COUNT[b]):
             suffix = "" if COUNT[b] == 1 else chr(ord("a") + p)
-            o(mos(f"xsw{b}_{j}{suffix}", n, gate, parent, "VSS", "nfet", W_SW, L_SW))
+            o(mos(f"xsw{b}_{j}{suffix}", n, gate, parent, "VSS", "nfet", W_SW, L_SW, f"one of {COUNT[b]} on bit {b}, path under 0.7% of the lower leg"))
         if parent not in nodes:
             nodes.append(parent)
     prev = nodes

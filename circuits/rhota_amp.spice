@@ -8,13 +8,13 @@ XMB1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XMB2 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS bias diode at 1 uA
 
 * Detector bias
-XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 55 nA at W/L of 1/20 of the bias diode; at 0.42 um wide the narrow-width shift gave 180 nA
+XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 58 nA at tt, W/L of 1/20 of the bias diode; at 0.42 um wide the narrow-width shift gave 180 nA
 
 * Fixed share of the master current
 XMF0 MASTER VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, keeps the loop alive at no load
 
 * Adaptive share, clamped
-XML0 MASTER VBP ISENSE VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=4 ad=8.7 as=13.05 pd=62.6 ps=93.9 $ limits the replica's share near 60 uA in dropout and start-up
+XML0 MASTER VBP ISENSE VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=4 ad=8.7 as=13.05 pd=62.6 ps=93.9 $ caps the master current near 75 uA (77 uA at 5 mA, 71 uA in dropout at 1.15 V, tt)
 
 * Master diode
 XMM0 MASTER MASTER VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries the fixed and the replica share, unit for every copy below
@@ -23,7 +23,7 @@ XMM0 MASTER MASTER VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.
 XMT0 TAIL MASTER VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ tail equal to the master current
 
 * Input pair
-XMI1 FOLDA VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.6 ps=63.9 $ weak inversion up to 30 uA for gm, 40 um2 for offset
+XMI1 FOLDA VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.6 ps=63.9 $ near weak inversion up to the 39 uA a side of full load, 40 um2 for offset
 XMI2 FOLDB FB TAIL VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.6 ps=63.9 $ matches XMI1
 
 * Folding bias

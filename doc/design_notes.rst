@@ -1,32 +1,32 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the circuit or bench. Figures are from the schematic at the corner named.
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the circuit or bench. Every figure is from the schematic, none from an extracted layout. Figures of a single device or of one block alone come from ngspice sweeps made while designing. Figures of the regulator come from `signoff sim` runs of the bench named, and the final ones are in the README.
 
 Pass device drive at ss, -40 C
 ------------------------------
 
-A pass device of 3 mm at L = 0.15 um still needed VSG = 1.01 V for 5 mA at ss, -40 C and 1.6 V, because |Vth| of pfet_01v8 is near 0.9 V there. The planned VSG of 0.95 V would take over 10 mm. The real requirement is the detector margin, GATE at least 130 mV above the low threshold VTL. The low-threshold inverter now has a wide NMOS (120/0.5 um), which puts VTL near 0.45 V at ss and cold, and the pass device is 5 mm, which leaves its gate at 0.59 V.
+A pass device of 3 mm at L = 0.15 um still needed VSG = 1.01 V for 5 mA at ss, -40 C and 1.6 V, because |Vth| of pfet_01v8 is near 0.9 V there. The planned VSG of 0.95 V would take over 10 mm. The real requirement is the detector margin, GATE at least 130 mV above the low threshold VTL. The low-threshold inverter now has a wide NMOS (200/0.5 um, see below), which puts VTL at 0.42 V at ss and cold (detector_window bench), and the pass device is 5 mm at L = 0.17 um, which leaves its gate at 0.59 V there (pass device alone).
 
 Pass device leakage at ff, 85 C, 1.95 V
 ---------------------------------------
 
-At L = 0.15 um the 5 mm pass device leaks 10 uA at VSG = 0 and VSD = 0.75 V, more than the divider's planned 5 uA. At no load the loop could not hold VOUT, and the high threshold of the detector could not be placed between the regulating gate and VIN. L = 0.17 um cuts the leakage to 0.55 uA for 30 mV more VSG at ss and cold, and the divider runs at 20 uA, which keeps the pass device 36 times above its leakage at no load.
+At L = 0.15 um a 4 mm pass device already leaks 10 uA at VSG = 0 and VSD = 0.75 V, more than the divider's planned 5 uA. At no load the loop could not hold VOUT, and the high threshold of the detector could not be placed between the regulating gate and VIN. L = 0.17 um at 5 mm cuts the leakage to 0.55 uA for about 20 mV more VSG at ss and cold, and the divider runs at 20 uA, which keeps the pass device 36 times above its leakage at no load.
 
 Cascode bias at full adaptive current
 -------------------------------------
 
-The first cascode bias diodes were 1/4 um long-channel devices. At 5 mA the master current reaches 60 uA, and their VSG rose until VBPC fell to 0.05 V and the folding sources left saturation. The bias diodes now run at eight times the current density of the cascodes, which gives about 75 mV of margin in weak inversion and more in strong inversion.
+The first cascode bias diodes were W/L = 1/4 um devices. At 5 mA the master current reaches 60 uA, and their VSG rose (op runs of the loop at tt) until VBPC fell to 0.05 V and the folding sources left saturation. The bias diodes now run at eight times the current density of the cascodes, which gives about 75 mV of margin in weak inversion and more in strong inversion.
 
 Replica current
 ---------------
 
-The replica shares the pass gate but sits at a VSD of only about 0.1 V behind the current limiter, so at 1/25 of the pass width it gave 22 uA at 1 mA, not 40 uA. It is now 1/12.5 of the pass width.
+The replica shares the pass gate but sits at a VSD of only about 0.1 V behind the current limiter, so at 1/25 of the pass width it gave 22 uA at 1 mA, not 40 uA. It is now 1/12.5 of the pass width, and the master current is 39 uA at 1 mA and tt.
 
 Miller capacitor and PSRR
 -------------------------
 
-With 25 pF the crossover at 1 mA was 1.6 MHz and the PSRR at 100 kHz 24.2 dB at tt, short of the 28 dB target. With 14.4 pF (over three times the 4.4 pF pass gate) the crossover is 2.8 MHz and the PSRR 28.8 dB, and the phase margin stays above 68 degrees at every load and corner.
+With 25 pF the crossover at 1 mA was 1.6 MHz and the PSRR at 100 kHz 24.2 dB at tt (loop and psrr benches, with stand-ins for the divider, comparator and detector), short of the 28 dB target. With 14.4 pF (over three times the 4.4 pF pass gate) the crossover is 2.8 MHz and the PSRR 28.8 dB at tt. In the final sign-off run the phase margin is at least 73 degrees from 0.1 to 5 mA and 66.6 degrees at no load.
 
 Trim steps
 ----------
@@ -46,22 +46,22 @@ The first trim bench swept the 32 codes in 32 transients after the search. d_cos
 Detector bias current
 ---------------------
 
-The 50 nA source for the detector's chokes was first a 0.42/4 um PMOS on the 1 uA bias line, 1/19 of the bias diode's W/L. It gave 180 nA at tt, because a 0.42 um pfet_01v8 has a lower threshold than the 4 um diode. It is now 2/20 um (20 um is the longest length the models cover), which gives 58 nA at tt and 56 to 59 nA at ss, -40 C and ff, 85 C.
+The 50 nA source for the detector's chokes was first a 0.42/4 um PMOS on the 1 uA bias line, 1/19 of the bias diode's W/L. It gave 180 nA at tt, because a 0.42 um pfet_01v8 has a lower threshold than the 4 um diode. It is now 2/20 um (20 um is the longest length the models cover), which gives 58 nA at tt and 56 to 59 nA at ss, -40 C and ff, 85 C. The flag_idle bench feeds the specification's 50 nA. With 58 nA it reads 196 nA at ff_hot and 204 nA at fs, 85 C, 1.95 V, against 400 nA (one run outside CI).
 
 Comparator latch memory
 -----------------------
 
-The first SR latch took the StrongARM outputs on the upper NMOS of its NAND stacks, so their gate load depended on the latch state and the comparator repeated its previous answer at 2 mV. The outputs now drive the lower NMOS, whose inner node sits at VSS in either state.
+The first SR latch took the StrongARM outputs on the upper NMOS of its NAND stacks, so their gate load depended on the latch state and the comparator repeated its previous answer at 2 mV (kick bench). The outputs now drive the lower NMOS, whose inner node sits at VSS in either state.
 
 Comparator resolution and simulator tolerance
 ---------------------------------------------
 
-At ngspice's default reltol the node voltages are good to about 1 mV, and three of five decisions at -1 mV read high. The comparator benches set reltol to 1e-5 and the trim bench to 1e-4, at which the 1 mV decisions are right.
+At ngspice's default reltol the node voltages are good to about 1 mV, and three of five decisions at -1 mV read high (comparator bench). The comparator benches set reltol to 1e-5 and the trim bench to 1e-4, at which the 1 mV decisions are right.
 
 Comparator kick and offset
 --------------------------
 
-With 11 pF of MIM on VTARGET and a fast tail, the kick was 1.23 mV. A weak tail (0.42/4 um) and an NMOS gate capacitor under the MIM bring it to 0.57 to 0.73 mV at the three corners. Input devices of 4 um2 gave an offset sigma of 2.5 to 2.8 mV in 10 and 20 samples, too close to 3 mV, so they are 8 um2 (1.8 to 1.9 mV).
+With 11 pF of MIM on VTARGET and a fast tail, the kick was 1.23 mV. A weak tail (0.42/4 um) and an NMOS gate capacitor under the MIM bring it to 0.57 to 0.73 mV at the three corners. Input devices of 4 um2 gave an offset sigma of 2.5 to 2.8 mV in 10 and 20 samples, too close to 3 mV, so they are 8 um2 (1.8 to 1.9 mV). The offset figures come from 10 and 20 mismatch samples of the comparator bench, run outside CI.
 
 Comparator idle leakage
 -----------------------
@@ -71,17 +71,17 @@ The PMOS that are off while TEST is low leaked 237 nA at ff, 85 C at L = 0.15 um
 Detector high threshold at ff, 85 C
 -----------------------------------
 
-With a 50 um PMOS the high threshold sat 18 mV below the no-load gate at ff, 85 C, because the detector's PMOS decides at a VSD of about 0.4 V against the pass device's 0.75 V and gets less help from drain bias. At 120 um (0.42 nA/um at its threshold, a tenth of the pass device's no-load density) the 3 sigma spare is 18.6 mV.
+With a 50 um PMOS the high threshold sat 18 mV below the no-load gate at ff, 85 C, because the detector's PMOS decides at a VSD of about 0.4 V against the pass device's 0.75 V and gets less help from drain bias. At 120 um (0.42 nA/um at its threshold, a tenth of the pass device's no-load density) the spare at mean plus 3 sigma is 18.6 mV (30 mismatch samples of the detector_window bench at each corner and supply, run outside CI, against the pass device's gate alone).
 
 Detector low threshold at ss, -40 C
 -----------------------------------
 
-At 120 um the low threshold's NMOS left 21 mV of spare under the 5 mA gate at ss and cold. It is now 200/0.5 um. The series switches of both input inverters went from minimum size to 4 um wide, since at 1.15 V the minimum ones moved the thresholds by about 3 mV a sigma.
+At 120 um the low threshold's NMOS left too little spare under the 5 mA gate at ss and cold. It is now 200/0.5 um, and the spare at mean minus 3 sigma is 21.6 mV there (same mismatch runs). The series switches of both input inverters went from minimum size to 4 um wide, since at 1.15 V the minimum ones moved the thresholds by about 3 mV a sigma.
 
 Detector chatter and bias kick
 ------------------------------
 
-Each VALID edge moved IBDET by 20 mV and the PMOS bias line by 25 mV through the drains of the chokes, which shifted every choke current by tens of percent as the flag decided, and VALID chattered while the gate crept through a threshold. The bias lines now have 4 pF of MIM each, the PMOS bias leg runs at 50 nA, and one-unit keepers driven from VALID give the input inverters and the XNOR some hysteresis. The idle current rose from 113 to 150 nA at tt. The detector_window bench counts VALID edges on a slow ramp, and the flag_edges row holds them at four.
+Each VALID edge moved IBDET by 20 mV and the PMOS bias line by 25 mV through the drains of the chokes, which shifted every choke current by tens of percent as the flag decided, and VALID chattered while the gate crept through a threshold. The bias lines now have 4 pF of MIM each, the PMOS bias leg runs at 50 nA, and one-unit keepers driven from VALID give the input inverters and the XNOR some hysteresis. The idle current rose from 113 to 150 nA at tt (flag_idle bench). The detector_window bench counts VALID edges on a slow ramp, and the flag_edges row holds them at four.
 
 Trapezoidal ringing on VALID
 ----------------------------

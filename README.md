@@ -82,6 +82,8 @@ On a machine with 8 cores, `make test` in a fresh clone took 6 minutes (359 s). 
 | DONE | output | VIN logic | search finished |
 | VALID | output | VIN logic | high while the pass gate sits between its rails |
 
+circuits/rhota.spice holds the five analog blocks and takes TRIM[4:0] as pins. TRIM_IN[4:0], RST_N and DONE are pins of rhota_trim, which the trim bench joins to the analog top through d_cosim.
+
 ## Files
 
 | Folder | Content |
