@@ -18,7 +18,7 @@ RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200
 
 ## Results
 
-The table is the specification table of `signoff run signoff/rhota.toml`, run on 2026-12-21 at commit 221882e. Every figure comes from the schematic netlists of the five analog blocks, with junction areas and estimated wire loads, and the trim logic in d_cosim through Verilator. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives), and the trim rows add 10 fixed-seed mismatch samples at each corner. Nothing is drawn or extracted yet, so the rows that the specification judges extracted are shown here on the schematic. The verdict of that run is SIGNOFF OPEN: the rows without a figure belong to parts that are not built yet and stand in signoff/pending.
+The table is the specification table of `signoff run signoff/rhota.toml`, run on 2026-12-21 at commit 221882e and again, with the same figures, at commit 5797a07, whose changes are comments only. Every figure comes from the schematic netlists of the five analog blocks, with junction areas and estimated wire loads, and the trim logic in d_cosim through Verilator. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives), and the trim rows add 10 fixed-seed mismatch samples at each corner. Nothing is drawn or extracted yet, so the rows that the specification judges extracted are shown here on the schematic. The verdict of that run is SIGNOFF OPEN: the rows without a figure belong to parts that are not built yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make test` | runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 
-On a machine with 8 cores, `make test` in a fresh clone took 6 minutes (359 s). Most of that time goes to the 33 trim searches of the sign-off run, at three corners with 10 mismatch samples at each.
+On a machine with 8 cores, `make test` in a fresh clone took 4.5 minutes (273 s) at commit 5797a07, and 6 minutes on a busier machine. Most of that time goes to the 33 trim searches of the sign-off run, at three corners with 10 mismatch samples at each.
 
 ## Ports
 
