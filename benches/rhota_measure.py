@@ -67,35 +67,69 @@ def tian_loop_gain(voltage_input, voltage_return, probe_current):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees and the crossover frequency of a loop gain."""
+def _loop_vectors(frequency, gain):
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.size < 2 or frequency.size != gain.size:
         raise MeasureError("loop gain needs matching frequency and gain vectors")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency must rise")
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at {frequency[0]:.3g} Hz")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls below one")
-    upper = below[0]
-    lower = upper - 1
-    # Start the phase between -270 and +90 degrees, so a loop with positive
-    # feedback at low frequency reads a negative margin rather than a large one.
+    return frequency, gain
+
+
+def loop_phase(gain):
+    """Unwrapped phase of a loop gain in radians, starting between -270 and +90 degrees."""
+    # Start there, so a loop with positive feedback at low frequency reads a
+    # negative margin rather than a large one.
     phase = np.unwrap(np.angle(gain))
     start = np.angle(gain[0])
     if start > math.pi / 2:
         start -= 2 * math.pi
-    phase += start - phase[0]
-    log_magnitude = np.log(magnitude[[lower, upper]])
-    share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    return phase + start - phase[0]
+
+
+def _log_crossing(frequency, values, level):
+    """Log-frequency interpolation of the first fall of values through level, with its share."""
+    below = np.nonzero(values < level)[0]
+    if below.size == 0:
+        return None
+    upper = below[0]
+    if upper == 0:
+        return 0, 0, 0.0
+    lower = upper - 1
+    share = (values[lower] - level) / (values[lower] - values[upper])
+    return lower, upper, share
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and the crossover frequency of a loop gain."""
+    frequency, gain = _loop_vectors(frequency, gain)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at {frequency[0]:.3g} Hz")
+    crossing = _log_crossing(frequency, np.log(magnitude), 0.0)
+    if crossing is None:
+        raise MeasureError("loop gain never falls below one")
+    lower, upper, share = crossing
+    phase = loop_phase(gain)
     log_frequency = np.log(frequency[[lower, upper]])
     crossover = math.exp(log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
     crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
     return 180.0 + math.degrees(crossing_phase), crossover
+
+
+def gain_margin(frequency, gain):
+    """Gain margin in dB where the loop's phase first falls to -180 degrees, and that frequency."""
+    frequency, gain = _loop_vectors(frequency, gain)
+    crossing = _log_crossing(frequency, loop_phase(gain), -math.pi)
+    if crossing is None:
+        raise MeasureError("loop phase never reaches -180 degrees in the sweep")
+    lower, upper, share = crossing
+    log_magnitude = np.log(np.abs(gain[[lower, upper]]))
+    log_frequency = np.log(frequency[[lower, upper]])
+    magnitude = math.exp(log_magnitude[0] + share * (log_magnitude[1] - log_magnitude[0]))
+    frequency_180 = math.exp(log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
+    return -20.0 * math.log10(magnitude), frequency_180
 
 
 def run_folder():

@@ -76,6 +76,48 @@ def test_phase_margin_refuses_ragged_input():
         rhota_measure.phase_margin([3.0, 2.0, 1.0], [10.0, 1.0, 0.1])
 
 
+# Gain margin of known loops
+def three_pole(frequency, dc_gain, pole):
+    return dc_gain / (1 + 1j * frequency / pole) ** 3
+
+
+@pytest.mark.parametrize("dc_gain", [2.0, 4.0])
+def test_gain_margin_three_pole(dc_gain):
+    # three equal poles reach -180 degrees at sqrt(3) times the pole, where the gain is dc_gain / 8
+    frequency = np.logspace(2, 8, 1201)
+    margin, frequency_180 = rhota_measure.gain_margin(frequency, three_pole(frequency, dc_gain, 1e5))
+    assert margin == pytest.approx(20 * math.log10(8 / dc_gain), abs=0.05)
+    assert frequency_180 == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+
+
+def test_gain_margin_with_a_dominant_pole():
+    # a dominant pole at 10 Hz and two at 1 MHz reach -180 degrees at 1 MHz, where the gain is 1/2
+    frequency = np.logspace(0, 9, 1801)
+    gain = 1e5 / ((1 + 1j * frequency / 10) * (1 + 1j * frequency / 1e6) ** 2)
+    margin, frequency_180 = rhota_measure.gain_margin(frequency, gain)
+    assert margin == pytest.approx(6.02, abs=0.1)
+    assert frequency_180 == pytest.approx(1e6, rel=0.01)
+
+
+def test_gain_margin_of_positive_feedback_is_negative():
+    frequency = np.logspace(2, 8, 601)
+    margin, _ = rhota_measure.gain_margin(frequency, -three_pole(frequency, 10.0, 1e5))
+    assert margin == pytest.approx(-20.0, abs=0.05)
+
+
+def test_gain_margin_refuses_no_crossing():
+    frequency = np.logspace(1, 9, 801)
+    with pytest.raises(MeasureError):
+        rhota_measure.gain_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_gain_margin_refuses_ragged_input():
+    with pytest.raises(MeasureError):
+        rhota_measure.gain_margin([1.0, 2.0, 3.0], [10.0, 1.0])
+    with pytest.raises(MeasureError):
+        rhota_measure.gain_margin([3.0, 2.0, 1.0], [-10.0, -1.0, -0.1])
+
+
 # Tian probe against a loop of known gain
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_tian_two_pole_in_ngspice(tmp_path):
