@@ -79,3 +79,8 @@ crossings: setup
 	signoff sim benches/crossings.toml flag
 	signoff sim benches/crossings.toml flag_idle
 	signoff sim benches/crossings.toml kick
+	signoff sim benches/crossings.toml comparator
+	signoff sim benches/crossings.toml startup
+	signoff sim benches/crossings.toml dropout_ramp
+	signoff sim benches/crossings.toml detector_window
+	signoff sim benches/crossings.toml divider

@@ -20,11 +20,9 @@ vtgt vtgt_src 0 1.2
 rtgt vtgt_src VTARGET 1k
 
 * Regulator, with the loop opened at FB by a Tian probe
-xamp VIN 0 VREF FBA IBIAS ISENSE GATE IBDET rhota_amp
-xpass VIN 0 GATE VOUT ISENSE rhota_pass
+xcore VIN VIN 0 VREF IBIAS FBA GATE VOUT VALID rhota_core
 xdivider VIN 0 VOUT FBD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
 xcomparator VIN 0 VOUT VTARGET CLK TEST CMP rhota_comparator
-xdetector VIN 0 GATE IBDET VALID rhota_detector
 vprobe FBA FBD dc 0 ac 0
 iprobe 0 FBA dc 0 ac 0
 
