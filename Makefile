@@ -38,6 +38,29 @@ cosim-smoke: $(COSIM_LIB)
 	@grep -qx 'smoke.done = 1' $(SMOKE_DIR)/smoke.log || { echo "cosim-smoke: DONE did not rise"; exit 1; }
 	@echo "cosim-smoke: pass, code $(SMOKE_CODE)"
 
+# Draw the core and the detector into build/layout
+# Magic goes on after a Tcl error in batch, so the log is read as well as the files.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+LAYOUT_GDS := build/layout/rhota_core.gds build/layout/rhota_detector.gds
+
+.PHONY: layout picture
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: $(LAYOUT_SOURCES)
+	@echo "layout: drawing rhota_core and rhota_detector with Magic"
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rhota_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -Eiq '^(error|.*error while|.*invalid command)' build/layout/magic.log || { grep -Ei 'error|invalid command' build/layout/magic.log; echo "layout: Magic reported an error, see build/layout/magic.log"; exit 1; }
+	@for file in $(LAYOUT_GDS); do test -s $$file || { echo "layout: $$file was not written"; exit 1; }; done
+	@echo "layout: wrote $(LAYOUT_GDS)"
+
+# Picture of the core for the documents
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/rhota_core.gds rhota_core doc/rhota_core.png
+
 # Python packages that the measurements and their tests import
 PYTHON := python3
 PACKAGES := numpy scipy pytest
