@@ -8,7 +8,7 @@ XMB1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XMB2 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Source the detector bias
-XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 58 nA at tt, W/L of 1/20 of the bias diode; at 0.42 um wide the narrow-width shift gave 180 nA
+XMD0 IBDET VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 57 nA at tt, W/L of 1/20 of the bias diode; at 0.42 um wide the narrow-width shift gave 180 nA
 
 * Add the fixed share of the master current
 XMF0 MASTER VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, keeps the loop alive at no load
@@ -53,11 +53,11 @@ XMC1 GATE VBPC FOLDA VIN sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5
 XMC2 MIRROR VBPC FOLDB VIN sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Cascode the mirror
-XMK1 GATE VBNC SINKA VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMK2 MIRROR VBNC SINKB VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMK1 GATE VBNC SINKA VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ wide, so that GATE reaches VSS in dropout
+XMK2 MIRROR VBNC SINKB VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Mirror the FB side onto GATE
-XMW1 SINKA MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ unclamped pull-down, wide so that its triode drop in dropout is small
-XMW2 SINKB MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMW1 SINKA MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ unclamped pull-down, near weak inversion for a small triode drop in dropout
+XMW2 SINKB MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 .ends rhota_amp

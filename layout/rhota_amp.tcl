@@ -197,9 +197,9 @@ proc draw_rhota_amp {} {
     amp_array bias nfet 4 2 2 35620 $n_row
     amp_array fixed nfet 2 4 1 35620 7660
     amp_array nbias nfet 1.5 1 1 43585 $n_row
-    amp_array mirror nfet 10 1 16 47615 $n_row
-    amp_array sinkb nfet 10 0.5 4 70995 $n_row
-    amp_array sinka nfet 10 0.5 4 76895 $n_row
+    amp_array mirror nfet 10 0.5 16 47615 $n_row
+    amp_array sinkb nfet 10 0.5 8 70995 $n_row
+    amp_array sinka nfet 10 0.5 8 80055 $n_row
 
     # Place the PMOS row
     amp_array fold pfet 10 1 31 24630 $p_row
@@ -285,22 +285,34 @@ proc draw_rhota_amp {} {
 
     # Interdigitate the wide-swing mirror in pairs A B B A A B B A, SINKA for A and SINKB for B
     amp_gate_bar mirror 0 15
-    amp_to_ring mirror {0 2 4 6 8 10 12 14 16}
-    amp_bar mirror {1 7 9 15} 10800 "" [expr {[amp_strip sinka 4] + 230}]
-    amp_bar mirror {3 5 11 13} 9800 "" [expr {[amp_strip sinkb 4] + 230}]
+    set ground_strips {}
+    set sinka_strips {}
+    set sinkb_strips {}
+    for {set p 0} {$p < 8} {incr p} {
+        lappend ground_strips [expr {2 * $p}]
+        if {[lindex {A B B A} [expr {$p % 4}]] eq "A"} {
+            lappend sinka_strips [expr {2 * $p + 1}]
+        } else {
+            lappend sinkb_strips [expr {2 * $p + 1}]
+        }
+    }
+    lappend ground_strips 16
+    amp_to_ring mirror $ground_strips
+    amp_bar mirror $sinka_strips 10800 "" [expr {[amp_strip sinka 8] + 230}]
+    amp_bar mirror $sinkb_strips 9800 "" [expr {[amp_strip sinkb 8] + 230}]
     amp_gate_drop mirror 56000 $track(MIRROR)
 
     # Draw the NMOS cascodes on the mirror's bars
-    amp_gate_bar sinkb 0 3
-    amp_bar sinkb {0 2 4} 9800
-    amp_bar sinkb {1 3} 8800
+    amp_gate_bar sinkb 0 7
+    amp_bar sinkb {0 2 4 6 8} 9800
+    amp_bar sinkb {1 3 5 7} 8800
     amp_gate_drop sinkb 72000 $track(VBNC)
     amp_bar_drop 73600 8800 $track(MIRROR)
-    amp_gate_bar sinka 0 3
-    amp_bar sinka {0 2 4} 10800
-    amp_bar sinka {1 3} 7800
-    amp_gate_drop sinka 78400 $track(VBNC)
-    amp_bar_drop 80000 7800 $track(GATE)
+    amp_gate_bar sinka 0 7
+    amp_bar sinka {0 2 4 6 8} 10800
+    amp_bar sinka {1 3 5 7} 7800
+    amp_gate_drop sinka 81600 $track(VBNC)
+    amp_bar_drop 84800 7800 $track(GATE)
 
     # Draw the folding array, XMT2, XMP1, folding pairs A B B A A B B A A B B A and XMN0
     amp_gate_bar fold 0 30
@@ -386,9 +398,9 @@ proc draw_rhota_amp {} {
     amp_track_paint $track(VBPC) 16500 79500
     amp_track_paint $track(IBIAS) 0 38700
     amp_track_paint $track(VBP) 3700 87500
-    amp_track_paint $track(VBNC) 6900 78700
+    amp_track_paint $track(VBNC) 6900 81900
     amp_track_paint $track(MIRROR) 55700 73900
-    amp_track_paint $track(GATE) 79700 $width
+    amp_track_paint $track(GATE) 80500 $width
     amp_track_paint $track(VREF) 0 13100
     amp_track_paint $track(FB) 0 8300
     amp_track_paint $track(IBDET) 21300 $width
