@@ -1,4 +1,5 @@
 # RHOTA build targets
+SHELL := /bin/bash
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/rhota_trim_cosim.so
@@ -66,7 +67,7 @@ PYTHON := python3
 PACKAGES := numpy scipy pytest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tools trim pytest test crossings
+.PHONY: setup tools trim pytest test crossings headroom
 
 tools:
 	@for tool in ngspice verilator iverilog signoff patch; do \
@@ -94,16 +95,20 @@ test: setup cosim-smoke pytest
 	@echo "test: open items in signoff/pending"
 	@cat signoff/pending
 
+# Print the amplifier's headroom at 5 mA and 1.6 V on the schematic
+headroom: setup
+	signoff sim benches/design.toml amp_headroom --schematic
+
 # Run the short benches once at the crossings outside the sign-off corners
+# Every bench runs even when one misses a row, and the misses are listed at the end.
+CROSSING_BENCHES := loop psrr load_step flag flag_idle kick comparator startup dropout_ramp detector_window divider
+
 crossings: setup
-	signoff sim benches/crossings.toml loop
-	signoff sim benches/crossings.toml psrr
-	signoff sim benches/crossings.toml load_step
-	signoff sim benches/crossings.toml flag
-	signoff sim benches/crossings.toml flag_idle
-	signoff sim benches/crossings.toml kick
-	signoff sim benches/crossings.toml comparator
-	signoff sim benches/crossings.toml startup
-	signoff sim benches/crossings.toml dropout_ramp
-	signoff sim benches/crossings.toml detector_window
-	signoff sim benches/crossings.toml divider
+	@mkdir -p build/crossings
+	@missed=""; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim benches/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: rows missed or not measured in:$$missed"; exit 1; fi; \
+	echo "crossings: every row met"

@@ -119,8 +119,8 @@ def test_gain_margin_refuses_ragged_input():
 
 
 # Tian probe against a loop of known gain
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_tian_two_pole_in_ngspice(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
     shutil.copy(os.path.join(HERE, "cases", "two_pole_loop.sp"), tmp_path)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "two_pole_loop.sp"], cwd=tmp_path, capture_output=True, text=True)
