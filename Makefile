@@ -70,10 +70,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: setup tools trim pytest test crossings headroom
 
 tools:
-	@for tool in ngspice verilator iverilog signoff patch; do \
+	@for tool in ngspice verilator iverilog magic netgen klayout signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
 	done
-	@echo "setup: ngspice, verilator, iverilog, signoff and patch found"
+	@test -f $(MAGIC_RC) || { echo "setup: no Magic set-up for sky130A under PDK_ROOT"; exit 1; }
+	@echo "setup: ngspice, verilator, iverilog, magic, netgen, klayout, signoff and patch found"
 
 setup: tools
 	@echo "setup: installing $(PACKAGES)"
@@ -87,7 +88,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration and print what is still open
-test: setup cosim-smoke pytest
+test: setup layout cosim-smoke pytest
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || exit $$?; \

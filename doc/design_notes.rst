@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the circuit or bench. Every figure is from the schematic, none from an extracted layout. Figures of a single device or of one block alone come from ngspice sweeps made while designing. Figures of the regulator come from `signoff sim` runs of the bench named, and the final ones are in the README.
+Each entry is a failure met while RHOTA was built, with its cause and the fix that is now in the circuit, bench or layout. The entries up to "Trapezoidal ringing on VALID" come from the first cut and give schematic figures. The later ones come from the repair of the detector and the amplifier and from the drawn core, and each says whether its figures are schematic or extracted. Figures of a single device or of one block alone come from ngspice sweeps made while designing. Figures of the regulator come from `signoff sim` runs of the bench named, and the final ones are in the README.
 
 Pass device drive at ss, -40 C
 ------------------------------
@@ -87,3 +87,51 @@ Trapezoidal ringing on VALID
 ----------------------------
 
 With the default trapezoidal integration, the fast VALID edge rang to 2.17 V and -0.64 V in the window bench and showed as extra edges. The window bench integrates with Gear.
+
+Hysteresis at the high threshold
+--------------------------------
+
+The keeper that holds HIGH was an NMOS switch driven from VALID with its source on HIGH, so it conducted only once HIGH had fallen by a threshold. The hysteresis at VTH was 2.8 mV at tt and 1.6 V (detector_window, schematic), against about 10 mV designed, and one mismatch sample at fs, -40 C, 1.15 V gave a second edge. The switch is now a PMOS driven from XNOR, which conducts from the start, and the hysteresis at VTH is 13.8 mV there. Over the three corners and supplies it is 4.9 to 31.9 mV with 10 mismatch samples on the schematic and 12.0 to 32.7 mV on the extracted detector, with four edges in every run. It is lowest at ff_hot and 1.95 V, where the high inverter's transfer is shallow. A keeper of two units gave 31 to 39 mV at every corner, far more than the 11 to 17 mV at VTL, so it stays at one unit.
+
+VALID through start-up
+----------------------
+
+With its bias lines still dead, the detector's nodes floated and VALID followed VIN (0.777 V at VIN = 1.08 V with VOUT at 0.705 V, tt, 1 mA). PBIAS then took 70 us to slew 0.93 V across its 4 pF at 50 nA, so VALID read not good long after VOUT had settled. The first cut, run through the new start-up bench at tt, gives 32.3 to 32.8 us of false good and a delay of 80 to 86 us (schematic). A ready stage now compares a two-unit PMOS probe on PBIAS with a one-unit NMOS probe on IBDET and holds the output NOR low until both bias lines are up, and a 6/1 um mirror of about twelve copies of IBDET pulls PBIAS down until then. A 2 x 2 um gate capacitor holds READY at VSS during the ramp, because without it leakage set READY near 0.43 of VIN.
+
+The delay at ss_cold was 50.3 us at 1 mA with six kick copies and a 2 pF IBDET bypass, over the 50 us limit. The IBDET bypass is now one 25 um unit (1.27 pF) and PBIAS keeps about 4 pF in four 22 um units, since a MIM unit is at most 30 um. The worst delay is 36.0 us on the schematic and 39.3 us on the extracted core at ss_cold, with no false good at any corner. The IBDET kick on the window bench grows from 1.2 to 2.6 mV with the smaller bypass (tt, 1.15 V). The ready probe adds 12.5 nA, so the detector draws 166 nA at tt (flag_idle).
+
+Detector layout
+---------------
+
+One n-well spanned the empty width of a PMOS logic row and Magic reported nwell.4 (a well without a tap joined by metal). Each PMOS row's n-well now ends at its last device.
+
+Pass array layout
+-----------------
+
+Each dummy's two source strips stood 0.22 um apart and both met the wide VIN bus, which broke met2.3a four times in Magic's rules. The two strips are joined in metal2. The via arrays of the VIN and VOUT buses were first drawn as one large via each, which Magic's resistance extraction reduces to a single node, so the buses carried no lateral current and the drops read 1.98 and 3.96 mV at 5 mA. With separate via squares on a 1.6 um pitch they read 0.91 mV on VIN and 1.13 mV on VOUT (rc extraction of rhota_pass alone, tt, 5 mA).
+
+Core wiring vias
+----------------
+
+A metal3 wire painted over a via2 after it left the via's metal3 enclosure short, and a 0.7 um via2 was cut with too little enclosure, where the 0.6 um ones passed. A 3 x 5 um via3 onto the VIN bus came out as one long cut and broke via3.1_b. The core script paints vias after their wires, at 0.6 um, and joins the bus with eight via3 squares.
+
+Route resistance
+----------------
+
+The drops below are estimated from the drawn widths and the sheet resistances (metal1 and metal2 0.125, metal3 and metal4 0.047, metal5 0.029 ohm a square), since the sign-off extraction is capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Estimate
+   * - VIN
+     - 10 um bus of metal2, metal3 and metal4 under the pass array, then the source strips
+     - 0.83 to 1.04 mV at 5 mA, 0.91 mV in an rc extraction of rhota_pass
+   * - VOUT
+     - drain strips to a 3 um metal2 bus and the metal3 sheet under the Miller capacitor
+     - 0.6 to 1.2 mV at 5 mA, 1.13 mV in an rc extraction of rhota_pass
+   * - GATE
+     - 1.9 um metal1 bars along the array and a metal5 bar over the capacitor's top plates
+     - about 10 ohm to the farthest finger, 40 ps against the 4.4 pF gate
