@@ -88,6 +88,56 @@ Trapezoidal ringing on VALID
 
 With the default trapezoidal integration, the fast VALID edge rang to 2.17 V and -0.64 V in the window bench and showed as extra edges. The window bench integrates with Gear.
 
+Amplifier state at low supply
+-----------------------------
+
+On a falling supply at ff_hot and 5 mA the pass gate stopped at 0.449 V with VOUT at 1.07 V and VALID high. As VIN fell, the NMOS sink that feeds the PMOS bias diode left saturation and the folding current dropped, while the tail, mirrored from the master current, stayed near the 85 uA clamp because GATE was low. Both input devices went into triode, FOLDA and FOLDB fell onto TAIL (0.11 V at ff_hot, 0.015 V at ss_cold), both PMOS cascodes cut off and GATE was left undriven. Operating points at 1.15 V showed the tail at 47.6 uA in triode and no current in the cascodes or the mirror. The same undriven GATE gave the DC solution with VOUT = VIN - 7 mV. The tail is now copied from the folding bias through its own diode, so it can never exceed the folding current, which is 1.33 times the tail. On the dropout_ramp bench at ff_hot (schematic) the flag at the end of the hold went from 0.99999 to 5.4e-6 of VIN and GATE from 0.449 to 0.055 V.
+
+Amplifier headroom
+------------------
+
+At 5 mA, 1.6 V and ss_cold the folding sources had 2.4 and 1.5 mV of vds - vdsat and the cascode-bias NMOS XMQ0 was at -8.2 mV, in triode. The master mirror is wider (40 um), the folding sources are 120 um, the PMOS cascodes 80/0.5 um and their bias diode 1.5/0.5 um, so every copy runs at a lower vdsat. The first rebias left XMS1 at 27.7 mV at 0.1 mA and ss_cold, so fixed currents of 0.25 uA on VBPC and 2 uA on VBNC hold the cascode biases at light load. A larger 2 uA on VBPC left XMC1 at 13.6 mV at ff_hot, 1.95 V and no load. The least margins at 5 mA and 1.6 V are below (`make headroom`, benches/design.toml, schematic, at commit 2c2f22c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt
+     - ss_cold
+     - ff_hot
+   * - folding sources XMS1, XMS2
+     - 87.7, 88.5 mV
+     - 76.4, 75.7 mV
+     - 91.3, 94.2 mV
+   * - cascode-bias NMOS XMQ0
+     - 103.9 mV
+     - 70.9 mV
+     - 145.2 mV
+   * - output mirror XMW1, XMW2
+     - 172.8, 171.7 mV
+     - 145.3, 146.3 mV
+     - 193.4, 190.2 mV
+   * - tail XMT0
+     - 142.0 mV
+     - 140.2 mV
+     - 142.5 mV
+   * - every other device
+     - over 140 mV
+     - over 99 mV
+     - over 145 mV
+
+At light load the margins are thinner and were checked by operating points outside CI. At 0.1 mA and 1.6 V XMS1 has 36 to 49 mV at the three corners, and at no load, ff_hot and 1.95 V the output cascode XMC1 has 27.6 mV. That case cannot be mended in the amplifier, because the pass device leaves only 209 mV from GATE to VIN and XMS1 and XMC1 together need about 220 mV to keep 50 mV each.
+
+Amplifier pull-down in dropout
+------------------------------
+
+After the repair GATE still sat at 67 to 72 mV in dropout at ff_hot, set by the triode drop of the output mirror (SINKA at 55 mV). The mirror XMW1 and XMW2 and the NMOS cascodes XMK1 and XMK2 are now 80/0.5 um, which keeps the cell's outline, and GATE is 55 to 60 mV at ff_hot (dropout_ramp, schematic), against a VTL near 0.19 V there.
+
+Amplifier layout
+----------------
+
+The jogs from the diode-connected end strips missed the gate bars, so LVS found the diodes of VBT, IBIAS, VBNC, VBP and VBPC open. Each end strip now reaches its bar. The input pair's dummies had their gates on VSS and LVS did not drop them (16 nfets against 15), so each dummy now sits wholly on TAIL. Guard rings with metal on all four sides broke ct.2, mcon.2 and m1.1 at their corners, so they carry metal on the top and bottom sides only.
+
 Hysteresis at the high threshold
 --------------------------------
 
@@ -135,3 +185,13 @@ The drops below are estimated from the drawn widths and the sheet resistances (m
    * - GATE
      - 1.9 um metal1 bars along the array and a metal5 bar over the capacitor's top plates
      - about 10 ohm to the farthest finger, 40 ps against the 4.4 pF gate
+
+Start-up at no load with high resistors
+---------------------------------------
+
+At the crossing of ff, 85 C and 1.95 V with high resistors and capacitors, the output at no load rides 18 to 25 mV above 1.200 V while VIN is still ramping (75 to 100 us into the 100 us ramp), and settles to 1.2011 V when the ramp ends (startup bench, `make crossings`, schematic). At no load the amplifier has little current to pull the gate up at 19.5 V/ms through the Miller capacitor, so the gate lags VIN and the pass device passes a little more than the divider takes. The gate stays inside the detector's window, so VALID reads good for 22.6 us while VOUT is more than 20 mV from 1.200 V (4.3 us with high resistors and low capacitors). It is not mended here and stands in signoff/pending under the crossings configuration. At 1 and 5 mA the same crossing reads no false good. A 100 us ramp to 1.95 V at no load is therefore a limit of use.
+
+Trim transient step
+-------------------
+
+On the extracted core a trim run took about four times as long as on the schematic, since Magic gives one device a finger (440 in the core). The trim deck caps its step at 100 ns rather than 20 ns. On the same extracted netlist the codes, outputs and sweep were equal to the printed digit at tt, ss_cold, ff_hot and two mismatch samples, and a run took 1 min 32 s instead of 2 min 34 s.

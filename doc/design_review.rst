@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut.
+The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut. Cases 12 to 25 came from a third reading, of the plan for the drawn core, the model and the logic, and of the first cut measured by simulation. Cases 12 to 16 are faults of that plan and cases 17 to 25 faults of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +61,79 @@ The plan was reviewed before any circuit was built, against the specification an
      - The assembled core is never checked by LVS, so a missing GATE wire between blocks that each match would pass, and the GATE route capacitance would be missing from the extracted figures.
      - weakens the verification
      - The drawn core is one cell, rhota_core, holding the amplifier, the pass device with its capacitor and the detector, and DRC, LVS and extraction run on it. Its extracted netlist replaces the three blocks in the system benches.
-     - not built yet, listed in signoff/pending under drawn_core
+     - signoff/rhota_core.toml (LVS of rhota_core); every system bench reads its extraction
    * - 11
      - Passives against transistors. Fast transistors with low Cc and high resistors raise the crossover, lower the output pole and the feedback pole together.
      - may break phase_margin
      - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic: the least phase margin was 64.0 degrees (ss, -40 C, low passives, no load) and the largest undershoot 139 mV (ff, 85 C, high resistors, low capacitors).
      - make crossings (benches/crossings.toml), outside CI
+   * - 12
+     - The row flag_current is held on rhota_detector. With the detector drawn only inside rhota_core, no bench holds a drawn rhota_detector, so the row fails or is read from the schematic.
+     - breaks flag_current
+     - rhota_detector is a cell of its own (VDET, VSS, GATE, IBDET, VALID), placed in rhota_core and listed with its own layout.
+     - flag_idle and detector_window on the detector's own extraction; row detector_current in signoff/rhota_core.toml
+   * - 13
+     - Once rhota_pass is drawn, a fault patched into its schematic reaches no simulation, so the replica fault no longer fails phase_margin.
+     - breaks the faults check
+     - A fault in a drawn block patches the layout script and rebuilds the layout. Circuit faults go in the blocks that stay schematic.
+     - tests/faults/replica_layout.patch (layout) and tests/faults/filter_pins.patch (comparator)
+   * - 14
+     - A fault inside a block moves the model fitted from that block with it, so a model fault of one short upper-leg unit is trimmed out and no binding row fails.
+     - the model fault goes uncaught
+     - The circuit fault that moves a figure of the model must also break a binding row, for example two trim bits exchanged in the tap tree.
+     - not built yet, comes with the model
+   * - 15
+     - Magic extracts one device per finger, so a 500-finger pass device becomes 500 instances and each trim run grows to several minutes.
+     - breaks the CI time
+     - The pass device and the replica are drawn in 25 um fingers, 200 and 16 of them.
+     - CI time in the README
+   * - 16
+     - The schematic wrote the Miller capacitor as VOUT to GATE, which puts the MIM's top plate on VOUT, against a layout with the top plate on GATE.
+     - breaks LVS
+     - The schematic writes XCC GATE VOUT, and the metal3 bottom plate is on VOUT.
+     - LVS of rhota_core
+   * - 17
+     - Dropout entered on a falling supply. At ff_hot and 5 mA, with VIN ramped down to 1.15 V, the pass gate stops at 0.45 V with VOUT at 1.07 V and VALID high, and a DC sweep finds VOUT = VIN - 7 mV between 1.2 and 1.34 V.
+     - breaks the detector's purpose
+     - The tail is copied from the folding bias, so it never exceeds the folding current, which is 1.33 times the tail. GATE then falls to 55 to 60 mV in dropout at ff_hot.
+     - dropout_ramp bench, rows dropout_flag and dropout_peak
+   * - 18
+     - VALID through start-up. With the detector's bias lines still dead, VALID reads good at VIN = 0.78 to 1.08 V with VOUT under 0.7 V, then reads not good for 57 to 111 us after VOUT has settled.
+     - breaks the flag in use
+     - A ready stage holds VALID low until both bias lines are up, and a mirror of about twelve copies of IBDET pulls the PMOS bias line down at power-up. The IBDET bypass is 1.27 pF.
+     - startup bench, rows startup_false_good and startup_valid_delay
+   * - 19
+     - The start-up bench took its final value from its own last 20 us, so a regulator stuck at 0 V or 0.3 V passed startup_peak and startup_time.
+     - weakens the verification
+     - The bench prints the final output against 1.200 V, and runs at no load and 5 mA as well as 1 mA.
+     - startup bench, row startup_final
+   * - 20
+     - Headroom at 5 mA, 1.6 V, ss_cold. The folding sources sat 2.4 and 1.5 mV from triode because the cascode-bias NMOS was in triode.
+     - may break regulation
+     - The master mirror, folding sources and cascodes run at lower current density, and fixed currents of 0.25 uA and 2 uA hold the cascode biases at light load. The least margin at 5 mA and 1.6 V is 70.9 mV.
+     - make headroom (benches/design.toml, row amp_headroom on the schematic, outside CI); margins in doc/design_notes.rst
+   * - 21
+     - The detector's hysteresis at VTH was 2 to 4 mV, because its keeper conducted only after HIGH had fallen by a threshold, and one mismatch sample at fs, -40 C, 1.15 V gave a second edge.
+     - may break the flag
+     - The HIGH keeper is a PMOS switch driven from XNOR, which conducts from the start, and the hysteresis at VTH is 4.9 to 32.7 mV over the corners.
+     - detector_window with 10 mismatch samples, row flag_edges_mismatch
+   * - 22
+     - The search is a floor search, so at tt it leaves -3.72 mV where the middle code gives +0.28 mV.
+     - weakens a main figure
+     - A half-step segment in the divider, switched by TEST, so that the floor search lands on the nearest code.
+     - not built yet, comes with the logic
+   * - 23
+     - The trim logic runs while TEST is low, so a search released in normal mode finishes and puts a wrong code on the taps when TEST rises.
+     - breaks the test procedure
+     - The search is held at its reset state while TEST is low, and RST_N gets a recovery constraint in the flow.
+     - not built yet, comes with the logic's bench
+   * - 24
+     - The tests never exercise the current half of the Tian formula, and some trim-figure mutations pass them.
+     - weakens the verification
+     - A bilateral known-answer loop, and trim-figure tests with unequal steps in both orders.
+     - not built yet, comes with the logic's bench
+   * - 25
+     - The loop bench gave no gain margin, and light-load behaviour was not judged (PSRR at 100 kHz is 4.1 dB at no load, and a 0 to 5 mA step undershoots 267.5 mV at tt).
+     - weakens the datasheet
+     - The loop bench prints the gain margin, held by a row of 10 dB. PSRR against load and the undershoot from no load go in the datasheet as limits of use.
+     - loop bench, row gain_margin; the datasheet is not written yet
