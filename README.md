@@ -1,68 +1,92 @@
 # RHOTA
 
-RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the output to the pass gate sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the trim code against the tester's target.
+RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the trim code against the tester's target.
+
+![rhota_core layout](doc/rhota_core.png)
+
+The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell of its own and placed along the bottom, the amplifier sits at the left, and the pass device with its replica in the middle of the array sits under the Miller capacitor at the right. layout/rhota_core.tcl builds it in Magic from the kit's device generators (`make layout`, `make picture` for the image above).
 
 ```
- VIN ──┬──────────────────────────┬───────────────────────────────┐
-       │                          │                               │
- VREF ─┤ rhota_amp          GATE  │ rhota_pass                    │
- IBIAS─┤ folded cascode ──────────┼─► pfet_01v8, replica, Cc ─────┼── VOUT ──► 0 to 5 mA, 100 pF
-       │ adaptive bias ◄──────────┼── ISENSE                      │
-       └──┬─────────▲─────────────┘                               │
-     IBDET│         │ FB                                          │
-          │   rhota_divider ◄── VOUT                              │
-          │   graded taps at VSS ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
-          ▼                                        ▲ CMP          │
-   rhota_detector ──► VALID               rhota_comparator ◄──────┴── VOUT, VTARGET, CLK, TEST
+ VIN ──┬───────────────── rhota_core ─────────────────────────────┐
+       │ ┌──────────────────────────────────────────────────────┐ │
+ VREF ─┼─┤ rhota_amp          GATE     rhota_pass               │ │
+ IBIAS─┼─┤ folded cascode ───────────► pfet_01v8, replica, Cc ──┼─┼── VOUT ──► 0 to 5 mA, 100 pF
+       │ │ adaptive bias ◄──────────── ISENSE                   │ │
+       │ │       │ IBDET     GATE                               │ │
+       │ │       ▼            ▼                                 │ │
+ VDET ─┼─┤ rhota_detector (own cell) ──────────────────────────┼─┼── VALID
+       │ └───────▲──────────────────────────────────────────────┘ │
+       │         │ FB                                             │
+       │   rhota_divider ◄── VOUT                                 │
+       │   graded taps at VSS ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
+       │                                         ▲ CMP            │
+       └──────────────────────────── rhota_comparator ◄───────────┴── VOUT, VTARGET, CLK, TEST
 ```
+
+## Key features
+
+- Output error after trim of -6.3 to +3.4 mV at 1 mA over three corners and 30 mismatch samples, and at most 4.1 mV from 0.1 to 5 mA
+- Stable from no load to 5 mA with 100 pF, phase margin of at least 64 degrees and gain margin of at least 22 dB
+- Quiescent current of 32 uA at no load and tt, of which the detector draws 166 nA
+- VALID flags dropout on a falling supply and a loop lost upward, and at the sign-off corners it stays low through power-up until the output has settled
+- Trim range of -64 to +60 mV in 4 mV steps, searched in test mode through the on-chip comparator
+- Drawn core and detector, DRC clean in the kit's KLayout deck and Magic's rules and matched by LVS
 
 ## Results
 
-The table is the specification table of `signoff run signoff/rhota.toml`, run on 2026-12-21 at commit 221882e and again, with the same figures, at commit 5797a07, whose changes are comments only. Every figure comes from the schematic netlists of the five analog blocks, with junction areas and estimated wire loads, and the trim logic in d_cosim through Verilator. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives), and the trim rows add 10 fixed-seed mismatch samples at each corner. Nothing is drawn or extracted yet, so the rows that the specification judges extracted are shown here on the schematic. The verdict of that run is SIGNOFF OPEN: the rows without a figure belong to parts that are not built yet and stand in signoff/pending.
+The figures below come from `signoff run signoff/rhota.toml` and `signoff run signoff/rhota_core.toml`, run on 2026-12-21 at commit 2c2f22c. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The trim rows add 10 fixed-seed mismatch samples at each corner, and so does the edge count marked so.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output error after trim, at 1 mA | at least -20, at most 20 mV | -4 mV | ss_cold | met on the schematic |
-| Output error after trim, at 1 mA, with mismatch | at least -20, at most 20 mV | -3.98 mV | ss_cold sample 8 | met on the schematic |
-| Search result against the code whose output is closest to 1.200 V, without mismatch | at most 1 codes | 1 codes | tt | met on the schematic |
-| Output error before trim, at 1 mA, with mismatch | at least -40, at most 40 mV | -5.74 mV | ff_hot sample 10 | met on the schematic (stretch) |
-| Output error after trim, 0.1 to 5 mA, typical | at least -20, at most 20 mV | -3.8 mV | tt | met on the schematic |
-| Output error after trim, 0.1 to 5 mA | at least -20, at most 20 mV | -4.07 mV | ss_cold | met on the schematic |
-| Loop phase margin, 0.1 to 5 mA | at least 45 deg | 73.41 deg | tt | met on the schematic |
-| Undershoot for a 0.1 to 5 mA step in 1 us into 100 pF | at most 250 mV | 134.63 mV | ff_hot | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA | at least 20 dB | 27.062 dB | ff_hot | met on the schematic |
-| Supply rejection at 1 kHz and 1 mA | at least 50 dB | 58.949 dB | ff_hot | met on the schematic (stretch) |
-| Output peak while the supply ramps from 0 to VIN in 100 us, 1 mA load | at most 1.3 V | 1.2019 V | ff_hot | met on the schematic |
-| From the start of that ramp until the output stays within 20 mV of its final value | at most 150 us | 85.13 us | ss_cold | met on the schematic |
-| Valid flag in regulation, 1.6 to 1.95 V, 0.1 to 5 mA | at least 0.9 of VIN | 0.99999 of VIN | ff_hot vdd=1.6 | met on the schematic |
-| Valid flag in dropout at 1.15 V, up to 5 mA | at most 0.1 of VIN | 5.3916e-06 of VIN | ff_hot vdd=1.15 | met on the schematic |
-| Detector supply current with its input at mid-rail, bias excluded | at most 400 nA | 171.29 nA | ff_hot | met on the schematic |
-| Quiescent current at no load, comparator idle | at most 80 uA | 26.8 uA | tt | met on the schematic |
-| Verilog-A model against the transistors, output voltage at 0.1, 1 and 5 mA | at most 3 mV | not built yet |  | not measured |
-| Failed cases of the self-checking trim-logic bench | at most 0 cases | not built yet |  | not measured |
-| Outputs still unknown after reset, in Icarus | at most 0 outputs | not built yet |  | not measured |
-| Routing, DRC and antenna violations of the trim logic's layout | at most 0 violations | not built yet |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
-| Loop phase margin with no load, where the pass device carries only the divider current | at least 45 deg | 66.58 deg | ss_cold | met on the schematic |
-| Valid flag in regulation with no load | at least 0.9 of VIN | 0.99999 of VIN | ff_hot vdd=1.6 | met on the schematic |
-| Valid flag with VOUT pulled up from outside until the pass gate saturates at VIN | at most 0.1 of VIN | 3.8472e-06 of VIN | ff_hot vdd=1.6 | met on the schematic |
-| VALID edges while the detector's input ramps from VSS to VIN and back in 10 ms, which is four with no chatter | at least 4, at most 4 edges | 4 edges | tt vdd=1.15 | met on the schematic |
-| Output drift over the window in which the quiescent current is averaged | at most 1 mV | 0 mV | tt | met on the schematic |
-| Kick on VTARGET at the comparator pin, 1 kohm source | at most 1 mV | 0.725 mV | ff_hot | met on the schematic |
-| Wrong comparator decisions for inputs 1 to 3 mV apart, read at the falling edge and at the end of reset | at most 0 decisions | 0 decisions | tt | met on the schematic |
+The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider and the comparator as schematics, as the specification keeps them. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. Nothing comes from a model yet.
+
+| Parameter | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|
+| Output error after trim, 1 mA | -3.99 mV | -3.67 mV | -3.44 mV | within 20 mV | extracted core |
+| Output error after trim, 1 mA, with mismatch | -6.25 mV | | 3.40 mV | within 20 mV | extracted core |
+| Search result against the closest code | 1 code | 1 code | 1 code | at most 1 code | extracted core |
+| Output error before trim, 1 mA, with mismatch | -3.32 mV | | 3.03 mV | within 40 mV (stretch) | extracted core |
+| Output error after trim, 0.1 to 5 mA | -4.06 mV | -3.80 to -3.42 mV | -3.15 mV | within 20 mV | extracted core |
+| Phase margin, 0.1 to 5 mA | 71.07 deg | 71.07 to 80.88 deg | 81.96 deg | at least 45 deg | extracted core |
+| Phase margin, no load | 64.01 deg | 64.01 deg | 66.96 deg | at least 45 deg | extracted core |
+| Gain margin, no load to 5 mA | 22.02 dB | 22.44 to 24.67 dB | 25.80 dB | at least 10 dB | extracted core |
+| Undershoot, 0.1 to 5 mA in 1 us | 81.6 mV | 112.6 mV | 141.2 mV | at most 250 mV | extracted core |
+| Supply rejection at 100 kHz, 1 mA | 28.38 dB | 29.65 dB | 30.18 dB | at least 20 dB | extracted core |
+| Supply rejection at 1 kHz, 1 mA | 58.03 dB | 59.94 dB | 59.94 dB | at least 50 dB (stretch) | extracted core |
+| Start-up peak, 100 us ramp, 1 mA | 1.2120 V | 1.2120 V | 1.2144 V | at most 1.3 V | extracted core |
+| Start-up time to within 20 mV, 1 mA | 60.6 us | 65.7 us | 74.1 us | at most 150 us | extracted core |
+| Output after start-up, no load to 5 mA | -0.06 mV | 0.20 to 0.53 mV | 0.84 mV | within 20 mV | extracted core |
+| VALID good while VOUT is off by over 20 mV, start-up | 0 us | 0 us | 0 us | 0 us | extracted core |
+| VALID delay after VOUT settles, start-up | 11.2 us | 20.6 to 26.3 us | 39.3 us | at most 50 us | extracted core |
+| VALID in regulation, 1.6 and 1.95 V, no load to 5 mA | 0.99999 of VIN | 1 of VIN | 1 of VIN | at least 0.9 of VIN | extracted core |
+| VALID in dropout at 1.15 V | 5.5e-9 of VIN | 3.1e-8 of VIN | 5.4e-6 of VIN | at most 0.1 of VIN | extracted core |
+| VALID at the end of a supply ramp down to 1.15 V | 5.4e-9 of VIN | 3.1e-8 of VIN | 5.4e-6 of VIN | at most 0.1 of VIN | extracted core |
+| VOUT peak on that ramp, down and back | 1.2000 V | 1.2000 to 1.2040 V | 1.2053 V | at most 1.22 V | extracted core |
+| VALID with the gate saturated at VIN | 1.1e-8 of VIN | 2.3e-8 of VIN | 3.8e-6 of VIN | at most 0.1 of VIN | extracted core |
+| Detector current, input at mid-rail | 159.3 nA | 166.3 nA | 190.7 nA | at most 400 nA | extracted detector |
+| VALID edges on a 10 ms gate ramp, 1.15 to 1.95 V | 4 | 4 | 4 | exactly 4 | extracted detector |
+| The same with mismatch | 4 | | 4 | exactly 4 | extracted detector |
+| Quiescent current, no load, tt | | 32.47 uA | | at most 80 uA | extracted core |
+| Comparator kick on VTARGET, 1 kohm | 0.567 mV | 0.649 mV | 0.725 mV | at most 1 mV | schematic |
+| Wrong comparator decisions, 1 to 3 mV apart | 0 | 0 | 0 | 0 | schematic |
+| Trim step, VOUT driven | 3.985 mV | 3.995 to 4.007 mV | 4.021 mV | 3.5 to 4.5 mV | schematic |
+| Core gain from FB to VOUT, 1 mA, 10 Hz | 72.9 dB | 78.5 dB | 86.6 dB | at least 70 dB | extracted core alone |
+
+`signoff run signoff/rhota_core.toml` ends in SIGNOFF PASS. Both drawn cells are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS. rhota_core covers 64,403 um2, of which rhota_detector takes 27,571 um2. `signoff run signoff/rhota.toml` ends in SIGNOFF OPEN, because the Verilog-A model, the logic's bench and reset test and its OpenROAD flow are not built yet. They stand in signoff/pending with the datasheet and their planted faults. The faults check plants two faults and both are caught: the replica drawn ten times too wide in the layout fails the phase margin, and the comparator's filter capacitor with its pins out of order fails the kick.
+
+The amplifier's headroom is checked on the schematic by `make headroom`, since an extracted netlist does not name the devices. The least vds - vdsat at 5 mA and 1.6 V is 70.9 mV, at ss_cold. `make crossings` runs the short benches outside CI at eleven crossings of process, supply, temperature and passives. One row misses there, the false good at no load during a fast supply ramp at ff, 85 C with high passives, and it stands in signoff/pending with its figure. doc/design_notes.rst has the cause.
 
 ## Use
 
-You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog and Python 3 on the machine. Both commands below install the Python packages they import.
+You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and Python 3 on the machine. The commands below install the Python packages they import.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws rhota_core and rhota_detector into build/layout with Magic |
 | `make trim` | builds the trim logic for d_cosim and runs the trim search at typical, printing the code found and the output before and after trim |
-| `make test` | runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | draws the layout, runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make headroom` | prints the amplifier's vds - vdsat margins on the schematic |
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
+| `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `make test` in a fresh clone took 4.5 minutes (273 s) at commit 5797a07, and 6 minutes on a busier machine. Most of that time goes to the 33 trim searches of the sign-off run, at three corners with 10 mismatch samples at each.
 
 ## Ports
 
@@ -82,15 +106,16 @@ On a machine with 8 cores, `make test` in a fresh clone took 4.5 minutes (273 s)
 | DONE | output | VIN logic | search finished |
 | VALID | output | VIN logic | high while the pass gate sits between its rails |
 
-circuits/rhota.spice holds the five analog blocks and takes TRIM[4:0] as pins. TRIM_IN[4:0], RST_N and DONE are pins of rhota_trim, which the trim bench joins to the analog top through d_cosim.
+circuits/rhota.spice holds rhota_core, rhota_divider and rhota_comparator and takes TRIM[4:0] as pins. TRIM_IN[4:0], RST_N and DONE are pins of rhota_trim, which the trim bench joins to the analog top through d_cosim. rhota_core's own ports are VIN, VDET (the detector's supply, joined to VIN in rhota.spice), VSS, VREF, IBIAS, FB, GATE, VOUT and VALID, and rhota_detector's are VDET, VSS, GATE, IBDET and VALID.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a file, rhota.spice on top; rhota_divider.spice is written by generate_divider.py |
-| benches/ | ngspice decks, the trim search's command bench and the measurement scripts |
+| layout/ | the Magic script of the core, one file a drawn block, and the picture script |
+| benches/ | ngspice decks, the trim search's command bench, the measurement scripts, and the crossings and design-time configurations |
 | rtl/, cosim/ | trim logic and its d_cosim wrapper |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the open items |
+| signoff/ | the models and core configurations, the copy of the locked limits and the open items |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |
