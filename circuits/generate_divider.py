@@ -28,8 +28,8 @@ o("")
 o("* Complement the trim bits")
 o("* Minimum-length inverters on VIN, PMOS at twice the NMOS, each loaded by up to 0.4 pF of switch gates.")
 for b in range(4, -1, -1):
-    o(mos(f"xinvp{b}", f"trim{b}_b", f"TRIM{b}", "VIN", "VIN", "pfet", 2, 0.15, "twice the NMOS for even edges"))
-    o(mos(f"xinvn{b}", f"trim{b}_b", f"TRIM{b}", "VSS", "VSS", "nfet", 1, 0.15, "minimum length, drives up to 0.4 pF"))
+    o(mos(f"xinvp{b}", f"trim{b}_b", f"TRIM{b}", "VIN", "VIN", "pfet", 2, 0.15))
+    o(mos(f"xinvn{b}", f"trim{b}_b", f"TRIM{b}", "VSS", "VSS", "nfet", 1, 0.15))
 o("")
 o("* Build the upper leg")
 o("* Every resistor is one 1.41/3.14 um unit of 1 kohm, 220 ohm of it in the two heads.")
@@ -38,7 +38,7 @@ o("* Ten units give 10 kohm from VOUT to FB, so 20 uA flows at 1.2 V.")
 node = "VOUT"
 for i in range(10):
     nxt = "FB" if i == 9 else f"up{i+1}"
-    o(f"xrup{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU} $ 1 kohm unit")
+    o(f"xrup{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU}")
     node = nxt
 o("")
 unit_ohm = HEAD_OHM + BODY_OHM_PER_UM * UNIT_LENGTH
@@ -62,7 +62,7 @@ o(f"* {fixed_units} units and one of {fixed_rest} um from FB to tap 31, less the
 node = "FB"
 for i in range(fixed_units):
     nxt = f"low{i+1}"
-    o(f"xrlow{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU} $ 1 kohm unit")
+    o(f"xrlow{i} {node} {nxt} VSS sky130_fd_pr__res_high_po {RU}")
     node = nxt
 o(f"xrlow{fixed_units} {node} tap31 VSS sky130_fd_pr__res_high_po w=1.41 l={fixed_rest} $ remainder to tap 31")
 o("")

@@ -5,71 +5,71 @@
 
 * Complement the trim bits
 * Minimum-length inverters on VIN, PMOS at twice the NMOS, each loaded by up to 0.4 pF of switch gates.
-xinvp4 trim4_b TRIM4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for even edges
-xinvn4 trim4_b TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, drives up to 0.4 pF
-xinvp3 trim3_b TRIM3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for even edges
-xinvn3 trim3_b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, drives up to 0.4 pF
-xinvp2 trim2_b TRIM2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for even edges
-xinvn2 trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, drives up to 0.4 pF
-xinvp1 trim1_b TRIM1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for even edges
-xinvn1 trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, drives up to 0.4 pF
-xinvp0 trim0_b TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for even edges
-xinvn0 trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, drives up to 0.4 pF
+xinvp4 trim4_b TRIM4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn4 trim4_b TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp3 trim3_b TRIM3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn3 trim3_b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp2 trim2_b TRIM2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn2 trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp1 trim1_b TRIM1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn1 trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp0 trim0_b TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn0 trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Build the upper leg
 * Every resistor is one 1.41/3.14 um unit of 1 kohm, 220 ohm of it in the two heads.
 * The 1.41 um width keeps edge variation and mismatch low, and the length sets the value.
 * Ten units give 10 kohm from VOUT to FB, so 20 uA flows at 1.2 V.
-xrup0 VOUT up1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup1 up1 up2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup2 up2 up3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup3 up3 up4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup4 up4 up5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup5 up5 up6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup6 up6 up7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup7 up7 up8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup8 up8 up9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrup9 up9 FB VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
+xrup0 VOUT up1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup1 up1 up2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup2 up2 up3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup3 up3 up4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup4 up4 up5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup5 up5 up6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup6 up6 up7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup7 up7 up8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup8 up8 up9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrup9 up9 FB VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * Build the fixed part of the lower leg
 * 37 units and one of 4.43 um from FB to tap 31, less the switch path, set tap 31 at 1.260 V.
-xrlow0 FB low1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow1 low1 low2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow2 low2 low3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow3 low3 low4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow4 low4 low5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow5 low5 low6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow6 low6 low7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow7 low7 low8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow8 low8 low9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow9 low9 low10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow10 low10 low11 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow11 low11 low12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow12 low12 low13 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow13 low13 low14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow14 low14 low15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow15 low15 low16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow16 low16 low17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow17 low17 low18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow18 low18 low19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow19 low19 low20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow20 low20 low21 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow21 low21 low22 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow22 low22 low23 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow23 low23 low24 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow24 low24 low25 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow25 low25 low26 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow26 low26 low27 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow27 low27 low28 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow28 low28 low29 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow29 low29 low30 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow30 low30 low31 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow31 low31 low32 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow32 low32 low33 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow33 low33 low34 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow34 low34 low35 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow35 low35 low36 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
-xrlow36 low36 low37 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm unit
+xrlow0 FB low1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow1 low1 low2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow2 low2 low3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow3 low3 low4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow4 low4 low5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow5 low5 low6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow6 low6 low7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow7 low7 low8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow8 low8 low9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow9 low9 low10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow10 low10 low11 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow11 low11 low12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow12 low12 low13 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow13 low13 low14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow14 low14 low15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow15 low15 low16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow16 low16 low17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow17 low17 low18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow18 low18 low19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow19 low19 low20 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow20 low20 low21 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow21 low21 low22 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow22 low22 low23 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow23 low23 low24 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow24 low24 low25 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow25 low25 low26 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow26 low26 low27 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow27 low27 low28 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow28 low28 low29 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow29 low29 low30 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow30 low30 low31 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow31 low31 low32 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow32 low32 low33 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow33 low33 low34 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow34 low34 low35 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow35 low35 low36 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrlow36 low36 low37 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrlow37 low37 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=4.43 $ remainder to tap 31
 
 * Lay the trim string
