@@ -34,7 +34,7 @@ The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 at commit 4e5b6ea, in which `make test` ran `signoff run signoff/rhota.toml` and `signoff run signoff/rhota_core.toml` in a fresh clone. `signoff run signoff/rhota.toml` at commit 2c2f22c on 2026-12-21 gave the same figures, and the commits after 4e5b6ea change comments and documents only. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The trim rows add 10 fixed-seed mismatch samples at each corner, and so does the edge count marked so.
+The figures below come from the CI run of 2026-12-22 at commit 4e5b6ea, in which `make test` ran `signoff run signoff/rhota.toml` and `signoff run signoff/rhota_core.toml` in a fresh clone. `signoff run signoff/rhota.toml` at commit 2c2f22c on 2026-12-21 and the CI run at commit 25f5ca1, after changes to comments and documents only, gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The trim rows add 10 fixed-seed mismatch samples at each corner, and so does the edge count marked so.
 
 The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider and the comparator as schematics, as the specification keeps them. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. Nothing comes from a model yet.
 
@@ -87,7 +87,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone took 10.4 minutes (626 s) at commit 4e5b6ea. The sign-off of rhota.toml took 568 s of it, most of which goes to the 33 trim searches on the extracted core, at three corners with 10 mismatch samples at each.
+On a machine with 8 cores, `.ci/run` in a fresh clone took 10.4 minutes (626 s) at commit 4e5b6ea and 10.8 minutes (649 s) at commit 25f5ca1. The sign-off of rhota.toml took 568 s of it, most of which goes to the 33 trim searches on the extracted core, at three corners with 10 mismatch samples at each.
 
 
 ## Ports
