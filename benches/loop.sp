@@ -21,7 +21,7 @@ rtgt vtgt_src VTARGET 1k
 
 * Regulator, with the loop opened at FB by a Tian probe
 xcore VIN VIN 0 VREF IBIAS FBA GATE VOUT VALID rhota_core
-xdivider VIN 0 VOUT FBD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
+xdivider VIN 0 VOUT FBD TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
 xcomparator VIN 0 VOUT VTARGET CLK TEST CMP rhota_comparator
 vprobe FBA FBD dc 0 ac 0
 iprobe 0 FBA dc 0 ac 0

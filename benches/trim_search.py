@@ -37,8 +37,12 @@ def code_of(index):
 def trim_figures(found_index, sweep, after_search, target=TARGET):
     """Figures of one search run against its code sweep.
 
-    sweep maps each tap index to its output at 1 mA, after_search maps each load
-    name to the output with the code that the search left.
+    sweep maps each tap index to its output at 1 mA in normal mode, and
+    after_search maps each load name to the output in test mode once DONE has
+    risen. The trimmed output at 1 mA is the sweep's value at the found code.
+    The half-step segment is in the leg while TEST is high, so the outputs at
+    the other loads are the sweep's value moved by their test-mode difference
+    from 1 mA.
     """
     if sorted(sweep) != list(range(CODES)):
         raise MeasureError(f"the sweep has {len(sweep)} of {CODES} codes")
@@ -52,13 +56,15 @@ def trim_figures(found_index, sweep, after_search, target=TARGET):
         raise MeasureError("the sweep holds a value that is not finite")
     closest = int(np.argmin(np.abs(outputs - target)))
     steps = np.diff(outputs) * 1000
+    trimmed = {load: sweep[found_index] + after_search[load] - after_search["1"] for load in LOADS}
     return {
         "code": code_of(found_index),
         "index": found_index,
         "closest_index": closest,
         "code_error": abs(found_index - closest),
-        "error_1ma_mv": (after_search["1"] - target) * 1000,
-        "error_mv": [(after_search[load] - target) * 1000 for load in LOADS],
+        "error_1ma_mv": (trimmed["1"] - target) * 1000,
+        "test_mode_error_mv": (after_search["1"] - target) * 1000,
+        "error_mv": [(trimmed[load] - target) * 1000 for load in LOADS],
         "untrimmed_mv": (sweep[MIDDLE] - target) * 1000,
         "step_min_mv": float(np.min(steps)),
         "step_max_mv": float(np.max(steps)),
@@ -149,7 +155,7 @@ def deck_text(root, header, netlist, supply):
         ".control",
         "option numdgt=8",
         "",
-        "* Search at 1 mA, hold the code at 5 and 0.1 mA, then step through every stored code in normal mode",
+        "* Search at 1 mA, hold the code at 5 and 0.1 mA, then drop TEST and step through every code in normal mode",
         "* The sweep shares the search's transient because d_cosim drives its outputs in the first analysis only.",
         "* Cap the step at 100 ns, which gives the same codes and outputs to the printed digit as 20 ns in 40% less time.",
         f"tran 20n {sweep_end() * 1e6:g}u 0 100n",
@@ -233,6 +239,7 @@ def main():
     print(f"code = {figures['code']}")
     print(f"code_error = {figures['code_error']}")
     print(f"error_1ma_mv = {figures['error_1ma_mv']:.3f}")
+    print(f"test_mode_error_mv = {figures['test_mode_error_mv']:.3f}")
     for value in figures["error_mv"]:
         print(f"error_mv = {value:.3f}")
     print(f"untrimmed_mv = {figures['untrimmed_mv']:.3f}")

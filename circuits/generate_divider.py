@@ -23,13 +23,15 @@ o = out.append
 o("* RHOTA trimmed feedback divider")
 o("* Written by circuits/generate_divider.py")
 o("")
-o(".subckt rhota_divider VIN VSS VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0")
+o(".subckt rhota_divider VIN VSS VOUT FB TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0")
 o("")
 o("* Complement the trim bits")
 o("* Minimum-length inverters on VIN, PMOS at twice the NMOS, each loaded by up to 0.4 pF of switch gates.")
 for b in range(4, -1, -1):
     o(mos(f"xinvp{b}", f"trim{b}_b", f"TRIM{b}", "VIN", "VIN", "pfet", 2, 0.15))
     o(mos(f"xinvn{b}", f"trim{b}_b", f"TRIM{b}", "VSS", "VSS", "nfet", 1, 0.15))
+o(mos("xinvptest", "test_b", "TEST", "VIN", "VIN", "pfet", 2, 0.15))
+o(mos("xinvntest", "test_b", "TEST", "VSS", "VSS", "nfet", 1, 0.15))
 o("")
 o("* Build the upper leg")
 o("* Every resistor is one 1.41/3.14 um unit of 1 kohm, 220 ohm of it in the two heads.")
@@ -85,7 +87,7 @@ for b in range(levels):
     o(f"* Switch on bit {b}")
     nodes = []
     for j, n in enumerate(prev):
-        parent = "VSS" if b == levels - 1 else f"sel{b}_{j >> 1}"
+        parent = "foot" if b == levels - 1 else f"sel{b}_{j >> 1}"
         odd = j & 1
         if b == 4:
             gate = f"trim{b}_b" if odd else f"TRIM{b}"
@@ -93,10 +95,22 @@ for b in range(levels):
             gate = f"TRIM{b}" if odd else f"trim{b}_b"
         for p in range(COUNT[b]):
             suffix = "" if COUNT[b] == 1 else chr(ord("a") + p)
-            o(mos(f"xsw{b}_{j}{suffix}", n, gate, parent, "VSS", "nfet", W_SW, L_SW, f"one of {COUNT[b]} on bit {b}, path under 0.7% of the lower leg"))
+            o(mos(f"xsw{b}_{j}{suffix}", n, gate, parent, "VSS", "nfet", W_SW, L_SW))
         if parent not in nodes:
             nodes.append(parent)
     prev = nodes
+o("")
+o("* Lower the output by half a code in test mode")
+o("* Two units in parallel add 0.05 of the upper leg to the lower leg, which moves VOUT by half of")
+o("* the 4 mV step at 1.200 V. The search keeps the largest code whose shifted output is at most the")
+o("* target, and that is the code nearest the target once TEST falls and the segment is shorted.")
+o(f"xrhalfa foot VSS VSS sky130_fd_pr__res_high_po {RU}")
+o(f"xrhalfb foot VSS VSS sky130_fd_pr__res_high_po {RU}")
+o("")
+o("* Short the segment in normal mode")
+o(f"* Four {W_SW}/{L_SW} um devices, as on bit 4, leave about 40 ohm in the leg.")
+for p in range(COUNT[levels - 1]):
+    o(mos(f"xswtest{chr(ord('a') + p)}", "foot", "test_b", "VSS", "VSS", "nfet", W_SW, L_SW))
 o("")
 o("* Add the wire loads")
 o("* These capacitors are estimates before layout, 20 fF for the FB route and 5 fF for each tap line.")

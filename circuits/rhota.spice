@@ -6,7 +6,7 @@
 xcore VIN VIN VSS VREF IBIAS FB GATE VOUT VALID rhota_core
 
 * Feedback and trim
-xdivider VIN VSS VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
+xdivider VIN VSS VOUT FB TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
 
 * Test mode
 xcomparator VIN VSS VOUT VTARGET CLK TEST CMP rhota_comparator

@@ -1,7 +1,7 @@
 * RHOTA trimmed feedback divider
 * Written by circuits/generate_divider.py
 
-.subckt rhota_divider VIN VSS VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt rhota_divider VIN VSS VOUT FB TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * Complement the trim bits
 * Minimum-length inverters on VIN, PMOS at twice the NMOS, each loaded by up to 0.4 pF of switch gates.
@@ -15,6 +15,8 @@ xinvp1 trim1_b TRIM1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xinvn1 trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp0 trim0_b TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn0 trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvptest test_b TEST VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvntest test_b TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Build the upper leg
 * Every resistor is one 1.41/3.14 um unit of 1 kohm, 220 ohm of it in the two heads.
@@ -113,94 +115,108 @@ xrtrim1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=7.92 $ 2103 ohm for 4 m
 * The tap index is TRIM xor 10000, so the bit 4 level takes its gates in reverse.
 
 * Switch on bit 0
-xsw0_0 tap0 trim0_b sel0_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_1 tap1 TRIM0 sel0_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_2 tap2 trim0_b sel0_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_3 tap3 TRIM0 sel0_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_4 tap4 trim0_b sel0_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_5 tap5 TRIM0 sel0_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_6 tap6 trim0_b sel0_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_7 tap7 TRIM0 sel0_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_8 tap8 trim0_b sel0_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_9 tap9 TRIM0 sel0_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_10 tap10 trim0_b sel0_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_11 tap11 TRIM0 sel0_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_12 tap12 trim0_b sel0_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_13 tap13 TRIM0 sel0_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_14 tap14 trim0_b sel0_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_15 tap15 TRIM0 sel0_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_16 tap16 trim0_b sel0_8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_17 tap17 TRIM0 sel0_8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_18 tap18 trim0_b sel0_9 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_19 tap19 TRIM0 sel0_9 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_20 tap20 trim0_b sel0_10 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_21 tap21 TRIM0 sel0_10 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_22 tap22 trim0_b sel0_11 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_23 tap23 TRIM0 sel0_11 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_24 tap24 trim0_b sel0_12 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_25 tap25 TRIM0 sel0_12 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_26 tap26 trim0_b sel0_13 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_27 tap27 TRIM0 sel0_13 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_28 tap28 trim0_b sel0_14 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_29 tap29 TRIM0 sel0_14 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_30 tap30 trim0_b sel0_15 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
-xsw0_31 tap31 TRIM0 sel0_15 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 0, path under 0.7% of the lower leg
+xsw0_0 tap0 trim0_b sel0_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_1 tap1 TRIM0 sel0_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_2 tap2 trim0_b sel0_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_3 tap3 TRIM0 sel0_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_4 tap4 trim0_b sel0_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_5 tap5 TRIM0 sel0_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_6 tap6 trim0_b sel0_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_7 tap7 TRIM0 sel0_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_8 tap8 trim0_b sel0_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_9 tap9 TRIM0 sel0_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_10 tap10 trim0_b sel0_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_11 tap11 TRIM0 sel0_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_12 tap12 trim0_b sel0_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_13 tap13 TRIM0 sel0_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_14 tap14 trim0_b sel0_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_15 tap15 TRIM0 sel0_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_16 tap16 trim0_b sel0_8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_17 tap17 TRIM0 sel0_8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_18 tap18 trim0_b sel0_9 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_19 tap19 TRIM0 sel0_9 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_20 tap20 trim0_b sel0_10 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_21 tap21 TRIM0 sel0_10 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_22 tap22 trim0_b sel0_11 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_23 tap23 TRIM0 sel0_11 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_24 tap24 trim0_b sel0_12 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_25 tap25 TRIM0 sel0_12 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_26 tap26 trim0_b sel0_13 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_27 tap27 TRIM0 sel0_13 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_28 tap28 trim0_b sel0_14 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_29 tap29 TRIM0 sel0_14 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_30 tap30 trim0_b sel0_15 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw0_31 tap31 TRIM0 sel0_15 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Switch on bit 1
-xsw1_0 sel0_0 trim1_b sel1_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_1 sel0_1 TRIM1 sel1_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_2 sel0_2 trim1_b sel1_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_3 sel0_3 TRIM1 sel1_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_4 sel0_4 trim1_b sel1_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_5 sel0_5 TRIM1 sel1_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_6 sel0_6 trim1_b sel1_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_7 sel0_7 TRIM1 sel1_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_8 sel0_8 trim1_b sel1_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_9 sel0_9 TRIM1 sel1_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_10 sel0_10 trim1_b sel1_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_11 sel0_11 TRIM1 sel1_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_12 sel0_12 trim1_b sel1_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_13 sel0_13 TRIM1 sel1_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_14 sel0_14 trim1_b sel1_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
-xsw1_15 sel0_15 TRIM1 sel1_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 1 on bit 1, path under 0.7% of the lower leg
+xsw1_0 sel0_0 trim1_b sel1_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_1 sel0_1 TRIM1 sel1_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_2 sel0_2 trim1_b sel1_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_3 sel0_3 TRIM1 sel1_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_4 sel0_4 trim1_b sel1_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_5 sel0_5 TRIM1 sel1_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_6 sel0_6 trim1_b sel1_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_7 sel0_7 TRIM1 sel1_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_8 sel0_8 trim1_b sel1_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_9 sel0_9 TRIM1 sel1_4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_10 sel0_10 trim1_b sel1_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_11 sel0_11 TRIM1 sel1_5 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_12 sel0_12 trim1_b sel1_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_13 sel0_13 TRIM1 sel1_6 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_14 sel0_14 trim1_b sel1_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1_15 sel0_15 TRIM1 sel1_7 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Switch on bit 2
-xsw2_0a sel1_0 trim2_b sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_0b sel1_0 trim2_b sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_1a sel1_1 TRIM2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_1b sel1_1 TRIM2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_2a sel1_2 trim2_b sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_2b sel1_2 trim2_b sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_3a sel1_3 TRIM2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_3b sel1_3 TRIM2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_4a sel1_4 trim2_b sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_4b sel1_4 trim2_b sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_5a sel1_5 TRIM2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_5b sel1_5 TRIM2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_6a sel1_6 trim2_b sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_6b sel1_6 trim2_b sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_7a sel1_7 TRIM2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
-xsw2_7b sel1_7 TRIM2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 2, path under 0.7% of the lower leg
+xsw2_0a sel1_0 trim2_b sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_0b sel1_0 trim2_b sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_1a sel1_1 TRIM2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_1b sel1_1 TRIM2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_2a sel1_2 trim2_b sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_2b sel1_2 trim2_b sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_3a sel1_3 TRIM2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_3b sel1_3 TRIM2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_4a sel1_4 trim2_b sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_4b sel1_4 trim2_b sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_5a sel1_5 TRIM2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_5b sel1_5 TRIM2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_6a sel1_6 trim2_b sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_6b sel1_6 trim2_b sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_7a sel1_7 TRIM2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw2_7b sel1_7 TRIM2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Switch on bit 3
-xsw3_0a sel2_0 trim3_b sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_0b sel2_0 trim3_b sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_1a sel2_1 TRIM3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_1b sel2_1 TRIM3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_2a sel2_2 trim3_b sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_2b sel2_2 trim3_b sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_3a sel2_3 TRIM3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
-xsw3_3b sel2_3 TRIM3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 2 on bit 3, path under 0.7% of the lower leg
+xsw3_0a sel2_0 trim3_b sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_0b sel2_0 trim3_b sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_1a sel2_1 TRIM3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_1b sel2_1 TRIM3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_2a sel2_2 trim3_b sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_2b sel2_2 trim3_b sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_3a sel2_3 TRIM3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw3_3b sel2_3 TRIM3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Switch on bit 4
-xsw4_0a sel3_0 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_0b sel3_0 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_0c sel3_0 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_0d sel3_0 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_1a sel3_1 trim4_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_1b sel3_1 trim4_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_1c sel3_1 trim4_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
-xsw4_1d sel3_1 trim4_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one of 4 on bit 4, path under 0.7% of the lower leg
+xsw4_0a sel3_0 TRIM4 foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_0b sel3_0 TRIM4 foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_0c sel3_0 TRIM4 foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_0d sel3_0 TRIM4 foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_1a sel3_1 trim4_b foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_1b sel3_1 trim4_b foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_1c sel3_1 trim4_b foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw4_1d sel3_1 trim4_b foot VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* Lower the output by half a code in test mode
+* Two units in parallel add 0.05 of the upper leg to the lower leg, which moves VOUT by half of
+* the 4 mV step at 1.200 V. The search keeps the largest code whose shifted output is at most the
+* target, and that is the code nearest the target once TEST falls and the segment is shorted.
+xrhalfa foot VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+xrhalfb foot VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
+
+* Short the segment in normal mode
+* Four 15/0.15 um devices, as on bit 4, leave about 40 ohm in the leg.
+xswtesta foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswtestb foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswtestc foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswtestd foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Add the wire loads
 * These capacitors are estimates before layout, 20 fF for the FB route and 5 fF for each tap line.

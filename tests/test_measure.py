@@ -136,6 +136,26 @@ def test_tian_two_pole_in_ngspice(tmp_path):
     assert crossover == pytest.approx(expected_crossover, rel=0.02)
 
 
+def test_tian_bilateral_in_ngspice(tmp_path):
+    # The feedback resistor and both loads conduct both ways, so the current run matters.
+    # The return ratio of g1 is gm (RL || (RF + RIN)) RIN / (RF + RIN) = 1m * 66.67k * 0.5,
+    # with one pole at 1 / (2 pi (RL || (RF + RIN)) CL).
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
+    shutil.copy(os.path.join(HERE, "cases", "bilateral_loop.sp"), tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "bilateral_loop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, voltage = rhota_measure.read_columns(str(tmp_path / "bilateral_voltage.dat"))
+    _, current = rhota_measure.read_columns(str(tmp_path / "bilateral_current.dat"))
+    gain = rhota_measure.tian_loop_gain(voltage["v(fba)"], voltage["v(ret)"], current["i(vprobe)"])
+    resistance = 1 / (1 / 100e3 + 1 / 200e3)
+    expected = 1e-3 * resistance * 0.5 / (1 + 1j * frequency * 2 * math.pi * resistance * 10e-12)
+    assert np.allclose(gain, expected, rtol=1e-3)
+    # the voltage run alone reads the loaded gain, which differs from the return ratio here
+    voltage_gain = -voltage["v(ret)"] / voltage["v(fba)"]
+    assert abs(voltage_gain[0]) > 1.2 * abs(expected[0])
+
+
 # Data files
 def test_read_columns_pairs_complex(tmp_path):
     path = tmp_path / "ac.dat"
@@ -211,16 +231,18 @@ def test_code_mapping():
     assert trim_search.code_of(31) == 15
 
 
-@pytest.mark.parametrize("offset_mv, closest", [(9.0, 14), (-9.0, 18), (1.5, 16)])
-def test_trim_closest_code_both_sides(offset_mv, closest):
+@pytest.mark.parametrize("offset_mv, closest, error_mv", [(9.0, 14, 1.0), (-9.0, 18, -1.0), (1.5, 16, 1.5)])
+def test_trim_closest_code_both_sides(offset_mv, closest, error_mv):
     sweep = linear_sweep(offset_mv)
-    after = {"0p1": 1.2011, "1": 1.2010, "5": 1.2007}
+    # test mode reads half a step low, and the load moves the output by +0.1 and -0.3 mV
+    after = {"0p1": 1.1981, "1": 1.1980, "5": 1.1977}
     figures = trim_search.trim_figures(closest, sweep, after)
     assert figures["closest_index"] == closest
     assert figures["code_error"] == 0
     assert figures["untrimmed_mv"] == pytest.approx(offset_mv)
-    assert figures["error_1ma_mv"] == pytest.approx(1.0)
-    assert figures["error_mv"] == pytest.approx([1.1, 1.0, 0.7])
+    assert figures["error_1ma_mv"] == pytest.approx(error_mv)
+    assert figures["test_mode_error_mv"] == pytest.approx(-2.0)
+    assert figures["error_mv"] == pytest.approx([error_mv + 0.1, error_mv, error_mv - 0.3])
 
 
 @pytest.mark.parametrize("found, error", [(12, 2), (16, 2), (15, 1)])
@@ -231,9 +253,72 @@ def test_trim_code_error_in_both_orders(found, error):
 
 
 def test_trim_error_sign():
-    low = trim_search.trim_figures(16, linear_sweep(0), {"0p1": 1.19, "1": 1.19, "5": 1.19})
+    low = trim_search.trim_figures(16, linear_sweep(-10), {"0p1": 1.2, "1": 1.2, "5": 1.2})
     assert low["error_1ma_mv"] == pytest.approx(-10)
     assert low["step_min_mv"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("narrow, wide", [(5, 20), (20, 5)])
+def test_trim_steps_unequal_in_both_orders(narrow, wide):
+    # one step of 3 mV and one of 5 mV, at either end of the range
+    sweep = linear_sweep(0)
+    for index in range(narrow, 32):
+        sweep[index] -= 0.001
+    for index in range(wide, 32):
+        sweep[index] += 0.001
+    figures = trim_search.trim_figures(16, sweep, {"0p1": 1.2, "1": 1.2, "5": 1.2})
+    assert figures["step_min_mv"] == pytest.approx(3.0)
+    assert figures["step_max_mv"] == pytest.approx(5.0)
+
+
+def level_at(points, time):
+    """Value of a PWL written as 'time value' pairs, held after each point."""
+    pairs = points.split()
+    level = None
+    for moment, value in zip(pairs[0::2], pairs[1::2]):
+        moment = float(moment[:-1]) * 1e-6 if moment.endswith("u") else float(moment)
+        if moment <= time:
+            level = float(value)
+    return level
+
+
+@pytest.mark.parametrize("index", [0, 1, 15, 16, 17, 30, 31])
+def test_sweep_window_holds_its_own_code(index):
+    # the pins over the whole averaging window must spell TRIM = index xor 10000
+    start, end = trim_search.sweep_window(index)
+    assert end - start == pytest.approx(trim_search.SWEEP_AVERAGE)
+    for time in (start, 0.5 * (start + end), end - 1e-9):
+        code = 0
+        for bit in range(5):
+            level = level_at(trim_search.sweep_levels(bit, 1.8), time)
+            assert level in (0.0, 1.8)
+            code |= int(level > 0.9) << bit
+        assert code == index ^ 16
+
+
+def test_sweep_window_settles_after_its_change():
+    # the window of each code begins at least 5 us after its pins change
+    for index in range(1, 32):
+        change = trim_search.SWEEP_START + trim_search.SWEEP_FIRST + index * trim_search.SWEEP_HOLD
+        start, _ = trim_search.sweep_window(index)
+        assert start - change >= 5e-6
+    assert trim_search.sweep_window(0)[0] - trim_search.SWEEP_START >= 5e-6
+
+
+def test_sweep_window_and_stimulus_mistakes_are_seen(monkeypatch):
+    # a window one code late, or a stimulus without its xor, must break the pin check above
+    def decoded(index):
+        start, end = trim_search.sweep_window(index)
+        middle = 0.5 * (start + end)
+        return sum(int(level_at(trim_search.sweep_levels(bit, 1.8), middle) > 0.9) << bit for bit in range(5))
+
+    assert decoded(5) == 5 ^ 16
+    original_window = trim_search.sweep_window
+    monkeypatch.setattr(trim_search, "sweep_window", lambda index: original_window(index + 1))
+    assert decoded(5) != 5 ^ 16
+    monkeypatch.setattr(trim_search, "sweep_window", original_window)
+    monkeypatch.setattr(trim_search, "MIDDLE", 0)
+    assert decoded(5) != 5 ^ 16
 
 
 def test_trim_refuses_incomplete_input():
