@@ -64,17 +64,18 @@ picture: layout
 
 # Python packages that the measurements and their tests import
 PYTHON := python3
-PACKAGES := numpy scipy pytest
+PACKAGES := numpy scipy pytest matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup tools trim pytest test crossings headroom
 
 tools:
-	@for tool in ngspice verilator iverilog magic netgen klayout signoff patch; do \
+	@for tool in ngspice verilator iverilog magic netgen klayout openroad yosys openvaf signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
 	done
 	@test -f $(MAGIC_RC) || { echo "setup: no Magic set-up for sky130A under PDK_ROOT"; exit 1; }
-	@echo "setup: ngspice, verilator, iverilog, magic, netgen, klayout, signoff and patch found"
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "setup: no OpenROAD flow scripts under FLOW_HOME"; exit 1; }
+	@echo "setup: ngspice, verilator, iverilog, magic, netgen, klayout, openroad, yosys, openvaf, signoff, patch and the flow found"
 
 setup: tools
 	@echo "setup: installing $(PACKAGES)"
@@ -113,3 +114,21 @@ crossings: setup
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: rows missed or not measured in:$$missed"; exit 1; fi; \
 	echo "crossings: every row met"
+
+# Plots and results tables of the datasheet from the last sign-off run
+DATASHEET_RUN := build/signoff/rhota
+
+.PHONY: datasheet
+
+datasheet: setup
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN)
+
+.PHONY: logic flow
+
+# Run the trim logic's bench and its reset test in Icarus
+logic:
+	$(PYTHON) tb/run_logic.py
+
+# Take the trim logic through the OpenROAD flow on sky130hd
+flow:
+	$(PYTHON) flow/run_flow.py

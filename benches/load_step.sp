@@ -12,6 +12,7 @@ iload VOUT 0 dc 100u pwl(0 100u 40u 100u 41u 5m 80u 5m 81u 100u)
 
 .control
 set wr_singlescale
+set wr_vecnames
 option numdgt=8
 
 * Step the load
@@ -28,6 +29,7 @@ let load_regulation = (before - settled) * 1000
 echo "undershoot_mv = $&undershoot"
 echo "load_overshoot_mv = $&overshoot"
 echo "load_regulation_mv = $&load_regulation"
+wrdata load_step.dat v(VOUT)
 
 * Step the line from 1.6 to 1.95 V in 1 us and back, at 1 mA
 alter iload dc = 1m
@@ -46,5 +48,14 @@ let line_regulation = (line_top_settled - line_before) * 1000
 echo "line_overshoot_mv = $&line_overshoot"
 echo "line_undershoot_mv = $&line_undershoot"
 echo "line_regulation_mv = $&line_regulation"
+
+* Step the load from nothing to 5 mA in 1 us, at the corner's supply
+alter @vline[pulse] = [ 0 0 1 1u 1u 1 2 ]
+alter @iload[pwl] = [ 0 0 40u 0 41u 5m 80u 5m 81u 0 ]
+tran 10n 80u
+meas tran idle find v(VOUT) at=39.9u
+meas tran idle_low min v(VOUT) from=40u to=80u
+let undershoot_no_load = (idle - idle_low) * 1000
+echo "undershoot_no_load_mv = $&undershoot_no_load"
 .endc
 .end

@@ -195,3 +195,8 @@ Trim transient step
 -------------------
 
 On the extracted core a trim run took about four times as long as on the schematic, since Magic gives one device a finger (440 in the core). The trim deck caps its step at 100 ns rather than 20 ns. On the same extracted netlist the codes, outputs and sweep were equal to the printed digit at tt, ss_cold, ff_hot and two mismatch samples, and a run took 1 min 32 s instead of 2 min 34 s.
+
+Nearest-code search
+-------------------
+
+The search kept the largest code whose output was at most the target, so every trimmed part sat on average half a step low. At 1 mA the error after trim was -3.67, -3.99 and -3.44 mV at tt, ss_cold and ff_hot, where the middle code alone gave about 0 mV, and -5.85 to 2.07 mV over ten mismatch samples at tt (trim bench, extracted core, sign-off run at commit 25f5ca1). The divider now has a segment of two 1 kohm units in parallel between the tap tree and VSS, which four 15/0.15 um switches short while TEST is low. In test mode it lowers the output by 1.93 mV at the middle code (divider bench, tt), and the search then keeps the code nearest the target. The shift grows with the output as (VOUT/VFB - 1) squared, from 0.90 mV at code -16 to 3.26 mV at code +15, but only its value near 1.200 V counts, and there it is half a step at every corner because it is a ratio of the same units. The steps in normal mode are 3.99 to 4.00 mV at tt, as before. While TEST is high the output reads half a step low, so the trim bench takes the output after trim from its code sweep in normal mode. The error after trim is now 0.28, -0.04 and 0.50 mV at the three corners, with the code nearest the target at each, and -3.76 to 2.94 mV over the ten samples at tt (`signoff sim` of the trim bench, extracted core, one run each).

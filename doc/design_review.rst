@@ -120,8 +120,8 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 22
      - The search is a floor search, so at tt it leaves -3.72 mV where the middle code gives +0.28 mV.
      - weakens a main figure
-     - A half-step segment in the divider, switched by TEST, so that the floor search lands on the nearest code.
-     - not built yet, comes with the logic
+     - A segment of two 1 kohm units in the divider's lower leg, shorted while TEST is low, lowers the output by half a code in test mode, so the floor search lands on the nearest code. The error after trim at 1 mA is 0.28 mV at tt.
+     - trim bench, rows trim_code and trim_error; divider bench prints the shift
    * - 23
      - The trim logic runs while TEST is low, so a search released in normal mode finishes and puts a wrong code on the taps when TEST rises.
      - breaks the test procedure
@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 24
      - The tests never exercise the current half of the Tian formula, and some trim-figure mutations pass them.
      - weakens the verification
-     - A bilateral known-answer loop, and trim-figure tests with unequal steps in both orders.
-     - not built yet, comes with the logic's bench
+     - A bilateral known-answer loop, and trim-figure tests with unequal steps in both orders, a sweep window that must hold its own code and a stimulus that must carry its XOR.
+     - pytest, tests/test_measure.py
    * - 25
      - The loop bench gave no gain margin, and light-load behaviour was not judged (PSRR at 100 kHz is 4.1 dB at no load, and a 0 to 5 mA step undershoots 267.5 mV at tt).
      - weakens the datasheet
