@@ -189,7 +189,30 @@ The drops below are estimated from the drawn widths and the sheet resistances (m
 Start-up at no load with high resistors
 ---------------------------------------
 
-At the crossing of ff, 85 C and 1.95 V with high resistors and capacitors, the output at no load rides 18 to 25 mV above 1.200 V while VIN is still ramping (75 to 100 us into the 100 us ramp), and settles to 1.2011 V when the ramp ends (startup bench, `make crossings`, schematic). At no load the amplifier has little current to pull the gate up at 19.5 V/ms through the Miller capacitor, so the gate lags VIN and the pass device passes a little more than the divider takes. The gate stays inside the detector's window, so VALID reads good for 22.6 us while VOUT is more than 20 mV from 1.200 V (4.3 us with high resistors and low capacitors). It is not mended here and stands in signoff/pending under the crossings configuration. At 1 and 5 mA the same crossing reads no false good. A 100 us ramp to 1.95 V at no load is therefore a limit of use.
+At the crossing of ff, 85 C and 1.95 V with high resistors and capacitors, the output at no load rode 18 to 25 mV above 1.200 V while VIN was still ramping (75 to 100 us into the 100 us ramp), and settled to 1.2011 V when the ramp ended (startup bench, `make crossings`, schematic). FB sat 17 to 21 mV above VREF, so the amplifier was at the end of its pull-up. At no load its output current is little more than its fixed bias, which cannot lift the gate as fast as VIN through the Miller capacitor, and the pass device passed a little more than the divider's 20 uA. The gate stayed inside the detector's window, so VALID read good for 22.62 us while VOUT was more than 20 mV from 1.200 V (4.25 us with high resistors and low capacitors). At 1 and 5 mA the same crossing read no false good.
+
+A minimum load lowers the output that a given excess of pass current makes. Three attempts were run on the no-load ramp at that crossing, each with an ideal resistor from VOUT to VSS in a copy of the start-up deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bleed
+     - False good
+     - Peak VOUT, 60 to 100 us
+   * - none
+     - 22.62 us
+     - 1.2401 V
+   * - 120 kohm, 10 uA
+     - 1.56 us
+     - 1.2332 V
+   * - 80 kohm, 15 uA
+     - 0 us
+     - 1.2312 V
+   * - 60 kohm, 20 uA
+     - 0 us
+     - 1.2297 V
+
+The divider now carries a bleed of eight res_high_po segments, 80 kohm in all, from VOUT to VSS. On the schematic the false good is 0 us at every one of the eleven crossings, the worst VALID delay is 35.96 us at ss with low resistors and high capacitors, and the start-up peak is at most 1.2158 V (`signoff sim benches/crossings.toml startup`). The bleed raises the quiescent current at tt from 32.5 to 51.2 uA (quiescent bench, extracted core), against the specification's 80 uA, because the pass device and the adaptive bias both run higher at no load.
 
 Trim transient step
 -------------------
