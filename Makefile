@@ -89,7 +89,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration and print what is still open
-test: setup layout cosim-smoke pytest
+test: setup layout model cosim-smoke pytest
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -117,11 +117,12 @@ crossings: setup
 
 # Plots and results tables of the datasheet from the last sign-off run
 DATASHEET_RUN := build/signoff/rhota
+DATASHEET_LABEL ?= the sign-off run
 
 .PHONY: datasheet
 
 datasheet: setup
-	$(PYTHON) doc/plots.py $(DATASHEET_RUN)
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
 
 .PHONY: logic flow
 
@@ -132,3 +133,22 @@ logic:
 # Take the trim logic through the OpenROAD flow on sky130hd
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# Compile the Verilog-A model for ngspice
+MODEL_OSDI := build/model/rhota.osdi
+
+.PHONY: model model-sweeps
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/rhota.va
+	@echo "model: compiling $< with OpenVAF"
+	mkdir -p $(dir $@)
+	NO_COLOR=1 openvaf $< -o $@
+	@test -f $@ || { echo "model: $@ was not written"; exit 1; }
+
+# Record the trim transfer over temperature and the supply rejection against load through the model
+# The blocks are characterised again at -40, 27 and 85 C, and the records land in build/model/sweeps.
+model-sweeps: setup layout model
+	signoff sim -j 2 model/sweeps.toml sweeps
+	$(PYTHON) model/sweeps.py --table

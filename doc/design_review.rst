@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 11
      - Passives against transistors. Fast transistors with low Cc and high resistors raise the crossover, lower the output pole and the feedback pole together.
      - may break phase_margin
-     - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic. On the repaired circuit (`make crossings` at commit e1bd7ae) the least phase margin is 61.6 degrees (ss, -40 C, low passives, no load), the least PSRR at 100 kHz 26.5 dB (ff, -40 C, 1.95 V) and the largest undershoot 141.8 mV (ff, 85 C, high resistors, low capacitors).
+     - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic. On the circuit with the output bleed (`make crossings` at commit 120266e, schematic) the least phase margin is 65.5 degrees (ss, -40 C, low passives, no load), the least PSRR at 100 kHz 26.6 dB (ff, -40 C, 1.95 V) and the largest undershoot 131.9 mV (ff, 85 C, high resistors, low capacitors). Every row of every bench is met at the eleven crossings.
      - make crossings (benches/crossings.toml), outside CI
    * - 12
      - The row flag_current is held on rhota_detector. With the detector drawn only inside rhota_core, no bench holds a drawn rhota_detector, so the row fails or is read from the schematic.
