@@ -94,8 +94,8 @@ test: setup layout model cosim-smoke pytest
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
-	@echo "test: open items in signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then echo "test: open items in signoff/pending"; cat signoff/pending; \
+	else echo "test: signoff/pending is empty"; fi
 
 # Print the amplifier's headroom at 5 mA and 1.6 V on the schematic
 headroom: setup
@@ -122,7 +122,7 @@ DATASHEET_LABEL ?= the sign-off run
 .PHONY: datasheet
 
 datasheet: setup
-	$(PYTHON) doc/plots.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) --label '$(DATASHEET_LABEL)'
 
 .PHONY: logic flow
 

@@ -222,4 +222,34 @@ On the extracted core a trim run took about four times as long as on the schemat
 Nearest-code search
 -------------------
 
-The search kept the largest code whose output was at most the target, so every trimmed part sat on average half a step low. At 1 mA the error after trim was -3.67, -3.99 and -3.44 mV at tt, ss_cold and ff_hot, where the middle code alone gave about 0 mV, and -5.85 to 2.07 mV over ten mismatch samples at tt (trim bench, extracted core, sign-off run at commit 25f5ca1). The divider now has a segment of two 1 kohm units in parallel between the tap tree and VSS, which four 15/0.15 um switches short while TEST is low. In test mode it lowers the output by 1.93 mV at the middle code (divider bench, tt), and the search then keeps the code nearest the target. The shift grows with the output as (VOUT/VFB - 1) squared, from 0.90 mV at code -16 to 3.26 mV at code +15, but only its value near 1.200 V counts, and there it is half a step at every corner because it is a ratio of the same units. The steps in normal mode are 3.99 to 4.00 mV at tt, as before. While TEST is high the output reads half a step low, so the trim bench takes the output after trim from its code sweep in normal mode. The error after trim is now 0.28, -0.04 and 0.50 mV at the three corners, with the code nearest the target at each, and -3.76 to 2.94 mV over the ten samples at tt (`signoff sim` of the trim bench, extracted core, one run each).
+The search kept the largest code whose output was at most the target, so every trimmed part sat on average half a step low. At 1 mA the error after trim was -3.67, -3.99 and -3.44 mV at tt, ss_cold and ff_hot, where the middle code alone gave about 0 mV, and -5.85 to 2.07 mV over ten mismatch samples at tt (trim bench, extracted core, sign-off run at commit 25f5ca1). The divider now has a segment of two 1 kohm units in parallel between the tap tree and VSS, which four 15/0.15 um switches short while TEST is low. In test mode it lowers the output by 1.93 mV at the middle code (divider bench, tt), and the search then keeps the code nearest the target. The shift grows with the output as (VOUT/VFB - 1) squared, from 0.90 mV at code -16 to 3.26 mV at code +15, but only its value near 1.200 V counts, and there it is half a step at every corner because it is a ratio of the same units. The steps in normal mode are 3.99 to 4.00 mV at tt, as before. While TEST is high the output reads half a step low, so the trim bench takes the output after trim from its code sweep in normal mode. The error after trim is now 0.28, -0.04 and 0.50 mV at the three corners, with the code nearest the target at each, and -4.08 to 5.09 mV over the 30 mismatch samples (trim bench, extracted core, sign-off run at commit db98d28, which also holds the output bleed described below).
+
+Model on a false solution
+-------------------------
+
+The first model let the amplifier's offset run on as a straight line beyond its four characterised drives. At tt the operating point put VOUT at 0 V with the gate about a kilovolt above VIN, and after the first load step VOUT fell to -104 V before it jumped to 1.20028 V at 95 us. The model bench refused the run, since the output still moved by 2580 mV in its settling window. The offset curve now bends to a bound over 0.1 V of drive beyond its end points. A weak clamp at each rail (1 mS above a 10 mV knee) gives the gate a DC path from the all-zero first guess, which at ss_cold had left a singular matrix. The model then agrees with the transistors within 0.00005 mV at tt (model bench).
+
+Gate capacitance of the model
+-----------------------------
+
+The gate-to-VIN capacitance was first read from the VIN source current with the gate driven, and came out at -6.47 pF at tt, because that current also carries the transconductance of the amplifier and the pass device. It is now read from the gate current while VIN alone moves with the gate held, and is 5.23 pF at 1 mA and tt (model bench).
+
+Slow convergence of the amplifier alone
+---------------------------------------
+
+With rhota_amp driving rhota_pass's gate and the gate held, Newton took about 250 iterations at every DC point, 4232 for 17 points of the FB sweep, and the model bench spent 47 of its 57 s there at tt. Holding the replica's drain instead converged in 321 iterations, so the slow path lies through the replica, ISENSE and the master mirror. Its cause was not found. The bench sweeps in nested loops with one start for each and fewer points, which brings a corner to 18 to 20 s. In the closed loop and in every transient the regulator converges normally.
+
+Model divider with the bleed
+----------------------------
+
+When the 80 kohm bleed joined the divider, the fit took the whole VOUT current as the upper leg's, and its own check stopped the bench because the upper leg appeared to move by 14.1% between codes. A 1 uA probe into FB now separates the upper leg from the bleed, and the model carries the bleed as a conductance of its own (12.50 uS at tt).
+
+Timing derate in the SDC
+------------------------
+
+`set_timing_derate -early 0.95 -late 1.05` as one command stopped synthesis at read_sdc with STA-0110, because OpenSTA takes one of -early and -late in each command. The SDC gives them in two commands, and both survive into 6_final.sdc.
+
+Unknown bits in the reset test
+------------------------------
+
+Icarus Verilog 13 reported an element of an unpacked array of outputs as unknown while every bit was 0, and the first reset test counted 20 unknown bits of 5376. Each copy's outputs are copied into a packed vector before they are checked, and the count is 0.

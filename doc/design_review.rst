@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 14
      - A fault inside a block moves the model fitted from that block with it, so a model fault of one short upper-leg unit is trimmed out and no binding row fails.
      - the model fault goes uncaught
-     - The circuit fault that moves a figure of the model must also break a binding row, for example two trim bits exchanged in the tap tree.
-     - not built yet, comes with the model
+     - The circuit fault that moves a figure of the model must also break a binding row. The planted fault puts the inversion of bit 4 on the bit 3 level of the tap tree. It moves the model's ratio at the middle code from 1.19995 to 1.16797 while the model still follows the transistors, and the search then lands 23 codes from the closest at tt.
+     - faults check, tests/faults/tree_polarity.patch, row trim_code
    * - 15
      - Magic extracts one device per finger, so a 500-finger pass device becomes 500 instances and each trim run grows to several minutes.
      - breaks the CI time
@@ -125,8 +125,8 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 23
      - The trim logic runs while TEST is low, so a search released in normal mode finishes and puts a wrong code on the taps when TEST rises.
      - breaks the test procedure
-     - The search is held at its reset state while TEST is low, and RST_N gets a recovery constraint in the flow.
-     - not built yet, comes with the logic's bench
+     - TEST low clears the search asynchronously, as RST_N low does, so a search can neither run nor finish outside test mode. The release of RST_N and TEST is timed for recovery and removal in the flow, and synthesis may not use the lpflow cells.
+     - logic bench (tb/), row logic_bench, with the sequences of TEST dropped after two decisions and RST_N released near a clock edge; flow rows flow_setup and flow_hold
    * - 24
      - The tests never exercise the current half of the Tian formula, and some trim-figure mutations pass them.
      - weakens the verification
@@ -136,4 +136,4 @@ The plan was reviewed before any circuit was built, against the specification an
      - The loop bench gave no gain margin, and light-load behaviour was not judged (PSRR at 100 kHz is 4.1 dB at no load, and a 0 to 5 mA step undershoots 267.5 mV at tt).
      - weakens the datasheet
      - The loop bench prints the gain margin, held by a row of 10 dB. PSRR against load and the undershoot from no load go in the datasheet as limits of use.
-     - loop bench, row gain_margin; the datasheet is not written yet
+     - loop bench, row gain_margin; the psrr and load_step benches print PSRR at no load and 0.1 mA and the undershoot from no load, which the datasheet gives as limits of use

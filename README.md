@@ -1,6 +1,6 @@
 # RHOTA
 
-RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the trim code against the tester's target.
+RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop and bleeds a 15 uA minimum load, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the code nearest the tester's target, helped by a half-step segment that the divider switches in while TEST is high. A Verilog-A model, fitted from block runs at each corner, carries the records that are too long for the transistors. The user's guide is doc/datasheet.rst.
 
 ![rhota_core layout](doc/rhota_core.png)
 
@@ -18,71 +18,83 @@ The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell
        │ └───────▲──────────────────────────────────────────────┘ │
        │         │ FB                                             │
        │   rhota_divider ◄── VOUT                                 │
-       │   graded taps at VSS ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
+       │   graded taps, half step ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
        │                                         ▲ CMP            │
        └──────────────────────────── rhota_comparator ◄───────────┴── VOUT, VTARGET, CLK, TEST
 ```
 
 ## Key features
 
-- Output error after trim of -6.3 to +3.4 mV at 1 mA over three corners and 30 mismatch samples, and at most 4.1 mV from 0.1 to 5 mA
-- Stable from no load to 5 mA with 100 pF, phase margin of at least 64 degrees and gain margin of at least 22 dB
-- Quiescent current of 32 uA at no load and tt, of which the detector draws 166 nA
-- VALID flags dropout on a falling supply and a loop lost upward, and at the sign-off corners it stays low through power-up until the output has settled
-- Trim range of -64 to +60 mV in 4 mV steps, searched in test mode through the on-chip comparator
+- Output error after trim of -4.1 to +5.1 mV at 1 mA over three corners and 30 mismatch samples, and within 0.8 mV from 0.1 to 5 mA at the three corners, with the search landing on the code nearest 1.200 V
+- Stable from no load to 5 mA with 100 pF, phase margin of at least 67 degrees and gain margin of at least 23 dB
+- Quiescent current of 51 uA at no load and tt, of which the detector draws 166 nA and the output bleed 15 uA
+- VALID flags dropout on a falling supply and a loop lost upward, and stays low through power-up until the output has settled
+- Trim range of -64 to +60 mV in 4 mV steps, searched in test mode through the on-chip comparator by synthesisable trim logic that closes timing on sky130_fd_sc_hd
 - Drawn core and detector, DRC clean in the kit's KLayout deck and Magic's rules and matched by LVS
+- Verilog-A model, fitted from block runs at each corner, within 0.011 mV of the transistors
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 at commit 4e5b6ea, in which `make test` ran `signoff run signoff/rhota.toml` and `signoff run signoff/rhota_core.toml` in a fresh clone. `signoff run signoff/rhota.toml` at commit 2c2f22c on 2026-12-21 and the CI run at commit 25f5ca1, after changes to comments and documents only, gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The trim rows add 10 fixed-seed mismatch samples at each corner, and so does the edge count marked so.
+The figures below come from `signoff run signoff/rhota.toml` at commit db98d28 on 2026-12-22, which ended in SIGNOFF PASS, and the cell areas from `signoff run signoff/rhota_core.toml` at the same commit, which also ended in SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The rows marked with mismatch add 10 fixed-seed samples at each corner. doc/datasheet.rst gives the same figures by block, with plots, and doc/results.rst is written from the same run by doc/plots.py.
 
-The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider and the comparator as schematics, as the specification keeps them. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. Nothing comes from a model yet.
+The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider and the comparator as schematics, as the specification keeps them. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. The model row compares the Verilog-A model with the transistor regulator on the extracted core, and the logic rows come from the RTL in Icarus and from the routed layout of the OpenROAD flow.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Output error after trim, 1 mA | -3.99 mV | -3.67 mV | -3.44 mV | within 20 mV | extracted core |
-| Output error after trim, 1 mA, with mismatch | -6.25 mV | | 3.40 mV | within 20 mV | extracted core |
-| Search result against the closest code | 1 code | 1 code | 1 code | at most 1 code | extracted core |
-| Output error before trim, 1 mA, with mismatch | -3.32 mV | | 3.03 mV | within 40 mV (stretch) | extracted core |
-| Output error after trim, 0.1 to 5 mA | -4.06 mV | -3.80 to -3.42 mV | -3.15 mV | within 20 mV | extracted core |
-| Phase margin, 0.1 to 5 mA | 71.07 deg | 71.07 to 80.88 deg | 81.96 deg | at least 45 deg | extracted core |
-| Phase margin, no load | 64.01 deg | 64.01 deg | 66.96 deg | at least 45 deg | extracted core |
-| Gain margin, no load to 5 mA | 22.02 dB | 22.44 to 24.67 dB | 25.80 dB | at least 10 dB | extracted core |
-| Undershoot, 0.1 to 5 mA in 1 us | 81.6 mV | 112.6 mV | 141.2 mV | at most 250 mV | extracted core |
-| Supply rejection at 100 kHz, 1 mA | 28.38 dB | 29.65 dB | 30.18 dB | at least 20 dB | extracted core |
-| Supply rejection at 1 kHz, 1 mA | 58.03 dB | 59.94 dB | 59.94 dB | at least 50 dB (stretch) | extracted core |
-| Start-up peak, 100 us ramp, 1 mA | 1.2120 V | 1.2120 V | 1.2144 V | at most 1.3 V | extracted core |
-| Start-up time to within 20 mV, 1 mA | 60.6 us | 65.7 us | 74.1 us | at most 150 us | extracted core |
-| Output after start-up, no load to 5 mA | -0.06 mV | 0.20 to 0.53 mV | 0.84 mV | within 20 mV | extracted core |
-| VALID good while VOUT is off by over 20 mV, start-up | 0 us | 0 us | 0 us | 0 us | extracted core |
-| VALID delay after VOUT settles, start-up | 11.2 us | 20.6 to 26.3 us | 39.3 us | at most 50 us | extracted core |
-| VALID in regulation, 1.6 and 1.95 V, no load to 5 mA | 0.99999 of VIN | 1 of VIN | 1 of VIN | at least 0.9 of VIN | extracted core |
-| VALID in dropout at 1.15 V | 5.5e-9 of VIN | 3.1e-8 of VIN | 5.4e-6 of VIN | at most 0.1 of VIN | extracted core |
-| VALID at the end of a supply ramp down to 1.15 V | 5.4e-9 of VIN | 3.1e-8 of VIN | 5.4e-6 of VIN | at most 0.1 of VIN | extracted core |
-| VOUT peak on that ramp, down and back | 1.2000 V | 1.2000 to 1.2040 V | 1.2053 V | at most 1.22 V | extracted core |
-| VALID with the gate saturated at VIN | 1.1e-8 of VIN | 2.3e-8 of VIN | 3.8e-6 of VIN | at most 0.1 of VIN | extracted core |
-| Detector current, input at mid-rail | 159.3 nA | 166.3 nA | 190.7 nA | at most 400 nA | extracted detector |
-| VALID edges on a 10 ms gate ramp, 1.15 to 1.95 V | 4 | 4 | 4 | exactly 4 | extracted detector |
-| The same with mismatch | 4 | | 4 | exactly 4 | extracted detector |
-| Quiescent current, no load, tt | | 32.47 uA | | at most 80 uA | extracted core |
+| Output error after trim, 1 mA | -0.04 mV | 0.28 mV | 0.5 mV | -20 to 20 mV | extracted core |
+| Output error after trim, 1 mA, with mismatch | -4.08 mV |  | 5.09 mV | -20 to 20 mV | extracted core |
+| Search result against the closest code | 0 codes | 0 codes | 0 codes | at most 1 code | extracted core |
+| Output error before trim, 1 mA, with mismatch | -3.54 mV |  | 3.11 mV | -40 to 40 mV (stretch) | extracted core |
+| Output error after trim, 0.1 to 5 mA | -0.11 mV | 0.16 to 0.54 mV | 0.79 mV | -20 to 20 mV | extracted core |
+| Phase margin, 0.1 to 5 mA | 71.61 deg | 71.61 to 80.89 deg | 81.96 deg | at least 45 deg | extracted core |
+| Phase margin, no load | 67.72 deg | 67.72 deg | 70.04 deg | at least 45 deg | extracted core |
+| Gain margin, no load to 5 mA | 23.19 dB | 23.19 to 24.68 dB | 25.81 dB | at least 10 dB | extracted core |
+| Undershoot, 0.1 to 5 mA in 1 us | 75.134 mV | 103.36 mV | 128.93 mV | at most 250 mV | extracted core |
+| Supply rejection at 100 kHz, 1 mA | 28.479 dB | 29.733 dB | 30.234 dB | at least 20 dB | extracted core |
+| Supply rejection at 1 kHz, 1 mA | 57.835 dB | 59.829 dB | 59.829 dB | at least 50 dB (stretch) | extracted core |
+| Start-up peak, 100 us ramp, 1 mA | 1.2119 V | 1.2119 V | 1.2142 V | at most 1.3 V | extracted core |
+| Start-up time to within 20 mV, 1 mA | 60.63 us | 65.71 us | 74.05 us | at most 150 us | extracted core |
+| Output after start-up, no load to 5 mA | -0.1 mV | 0.15 to 0.51 mV | 0.74 mV | -20 to 20 mV | extracted core |
+| VALID good while VOUT is off by over 20 mV, start-up | 0 us | 0 us | 0 us | at most 0 us | extracted core |
+| VALID delay after VOUT settles, start-up | 12.62 us | 22.14 to 26.3 us | 39.34 us | at most 50 us | extracted core |
+| VALID in regulation, 1.6 and 1.95 V, 0.1 to 5 mA | 0.99999 of VIN | 1 of VIN | 1 of VIN | at least 0.9 of VIN | extracted core |
+| VALID in dropout at 1.15 V | 5.5e-09 of VIN | 3.1e-08 of VIN | 5.4e-06 of VIN | at most 0.1 of VIN | extracted core |
+| VALID at the end of a supply ramp down to 1.15 V | 5.4e-09 of VIN | 3.1e-08 of VIN | 5.4e-06 of VIN | at most 0.1 of VIN | extracted core |
+| VOUT peak on that ramp, down and back | 1.2000 V | 1.2002 to 1.2037 V | 1.205 V | at most 1.22 V | extracted core |
+| VALID with the gate saturated at VIN | -6.4e-08 of VIN | 2.3e-08 to 1.5e-07 of VIN | 3.8e-06 of VIN | at most 0.1 of VIN | extracted core |
+| Detector current, input at mid-rail | 159.32 nA | 166.29 nA | 190.7 nA | at most 400 nA | extracted detector |
+| VALID edges on a 10 ms gate ramp, 1.15 to 1.95 V | 4 edges | 4 edges | 4 edges | exactly 4 edges | extracted detector |
+| The same with mismatch | 4 edges |  | 4 edges | exactly 4 edges | extracted detector |
+| Quiescent current, no load, tt |  | 51.236 uA |  | at most 80 uA | extracted core |
 | Comparator kick on VTARGET, 1 kohm | 0.567 mV | 0.649 mV | 0.725 mV | at most 1 mV | schematic |
-| Wrong comparator decisions, 1 to 3 mV apart | 0 | 0 | 0 | 0 | schematic |
-| Trim step, VOUT driven | 3.985 mV | 3.995 to 4.007 mV | 4.021 mV | 3.5 to 4.5 mV | schematic |
-| Core gain from FB to VOUT, 1 mA, 10 Hz | 72.9 dB | 78.5 dB | 86.6 dB | at least 70 dB | extracted core alone |
+| Wrong comparator decisions, 1 to 3 mV apart | 0 decisions | 0 decisions | 0 decisions | at most 0 decisions | schematic |
+| Smallest trim step, VOUT driven | 3.9825 mV | 3.9934 mV | 3.9934 mV | at least 3.5 mV | schematic |
+| Largest trim step, VOUT driven | 3.9978 mV | 4.0045 mV | 4.0187 mV | at most 4.5 mV | schematic |
+| Model against transistors, VOUT at 0.1, 1 and 5 mA | 5e-05 mV | 5e-05 mV | 0.01049 mV | at most 3 mV | model and extracted core |
+| Failed cases of the trim logic's testbench |  | 0 cases |  | at most 0 cases | RTL in Icarus |
+| Outputs unknown after reset, Icarus |  | 0 outputs |  | at most 0 outputs | RTL in Icarus |
+| Routing, DRC and antenna violations of the trim logic |  | 0 violations |  | at most 0 violations | routed layout |
+| Setup slack, slow and fast, 5% derate |  | 26.805 ns |  | at least 0 ns | routed layout |
+| Hold slack, slow and fast, 5% derate |  | 0.2682 ns |  | at least 0 ns | routed layout |
 
-`signoff run signoff/rhota_core.toml` ends in SIGNOFF PASS. Both drawn cells are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS. rhota_core covers 64,403 um2, of which rhota_detector takes 27,571 um2. `signoff run signoff/rhota.toml` ends in SIGNOFF OPEN, because the Verilog-A model, the logic's bench and reset test and its OpenROAD flow are not built yet. They stand in signoff/pending with the datasheet and their planted faults. The faults check plants two faults and both are caught: the replica drawn ten times too wide in the layout fails the phase margin, and the comparator's filter capacitor with its pins out of order fails the kick.
+`signoff run signoff/rhota_core.toml` ends in SIGNOFF PASS. Both drawn cells are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS. rhota_core covers 64,403 um2, of which rhota_detector takes 27,571 um2. The faults check of rhota.toml plants four faults and catches each: the replica drawn ten times too wide in the layout fails the phase margin, the comparator's filter capacitor with its pins out of order fails the kick, the inversion of trim bit 4 put on the bit 3 level of the tap tree fails trim_code (and moves the model's ratio at each code), and a trim logic whose TEST hold acts only on a clock edge fails the logic bench.
 
-The amplifier's headroom is checked on the schematic by `make headroom`, since an extracted netlist does not name the devices. The least vds - vdsat at 5 mA and 1.6 V is 70.9 mV, at ss_cold. `make crossings` runs the short benches outside CI at eleven crossings of process, supply, temperature and passives. One row misses there, the false good at no load during a fast supply ramp at ff, 85 C with high passives, and it stands in signoff/pending with its figure. doc/design_notes.rst has the cause.
+The amplifier's headroom is checked on the schematic by `make headroom`, since an extracted netlist does not name the devices. The least vds - vdsat at 5 mA and 1.6 V is 70.9 mV, at ss_cold (commit 2c2f22c). `make crossings` runs the short benches outside CI at eleven crossings of process, supply, temperature and passives. At commit 120266e every row was met there on the schematic, and doc/design_review.rst gives the worst figures.
 
 ## Use
 
-You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and Python 3 on the machine. The commands below install the Python packages they import.
+You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and Python 3 on the machine. The commands below install the Python packages they import (numpy, scipy, pytest and matplotlib).
 
 | Command | What it does |
 |---|---|
+| `make test` | draws the layout, compiles the model, runs the logic smoke run and the measurement tests and `signoff run` on every configuration in signoff/, then prints signoff/pending; `.ci/run` calls it |
 | `make layout` | draws rhota_core and rhota_detector into build/layout with Magic |
-| `make trim` | builds the trim logic for d_cosim and runs the trim search at typical, printing the code found and the output before and after trim |
-| `make test` | draws the layout, runs the measurement tests, the logic smoke run and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make model` | compiles model/rhota.va with OpenVAF into build/model |
+| `make trim` | builds the trim logic for d_cosim and runs the trim search at typical, with its mismatch samples |
+| `make logic` | runs the trim logic's testbench and reset test in Icarus |
+| `make flow` | takes the trim logic through the OpenROAD flow on sky130_fd_sc_hd and prints violations and slack |
+| `make model-sweeps` | records the trim transfer over temperature and the PSRR against load through the model |
+| `make datasheet` | writes the datasheet's tables and plots from the last sign-off run |
 | `make headroom` | prints the amplifier's vds - vdsat margins on the schematic |
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
@@ -100,15 +112,16 @@ On a machine with 8 cores, `.ci/run` in a fresh clone took 10.4 minutes (626 s) 
 | VREF | input | 1.000 V | reference from the chip's bandgap |
 | IBIAS | input | 1 uA | bias current into an NMOS diode in rhota_amp |
 | TRIM_IN[4:0] | input | VIN logic | stored trim code, two's complement, 0 selects the middle tap |
-| TEST | input | VIN logic | 1 hands the taps to the search and wakes the comparator |
+| TEST | input | VIN logic | 1 hands the taps to the search, wakes the comparator and lowers VOUT by half a code; 0 holds the search in reset |
 | CLK | input | VIN logic | tester clock, 100 kHz |
 | RST_N | input | VIN logic | low resets the search, a rising edge starts it |
 | VTARGET | input | 1.200 V | tester's target for the comparator, 1 kohm source |
 | TRIM[4:0] | output | VIN logic | code in use, the search result once DONE is high |
 | DONE | output | VIN logic | search finished |
+| CMP | output | VIN logic | comparator decision, high while VOUT is above VTARGET, read by rhota_trim |
 | VALID | output | VIN logic | high while the pass gate sits between its rails |
 
-circuits/rhota.spice holds rhota_core, rhota_divider and rhota_comparator and takes TRIM[4:0] as pins. TRIM_IN[4:0], RST_N and DONE are pins of rhota_trim, which the trim bench joins to the analog top through d_cosim. rhota_core's own ports are VIN, VDET (the detector's supply, joined to VIN in rhota.spice), VSS, VREF, IBIAS, FB, GATE, VOUT and VALID, and rhota_detector's are VDET, VSS, GATE, IBDET and VALID.
+circuits/rhota.spice holds rhota_core, rhota_divider and rhota_comparator and takes TRIM[4:0] and CMP as pins. TRIM_IN[4:0], RST_N and DONE are pins of rhota_trim, which the trim bench joins to the analog top through d_cosim. rhota_core's own ports are VIN, VDET (the detector's supply, joined to VIN in rhota.spice), VSS, VREF, IBIAS, FB, GATE, VOUT and VALID, and rhota_detector's are VDET, VSS, GATE, IBDET and VALID.
 
 ## Files
 
@@ -117,7 +130,8 @@ circuits/rhota.spice holds rhota_core, rhota_divider and rhota_comparator and ta
 | circuits/ | one subcircuit a file, rhota.spice on top; rhota_divider.spice is written by generate_divider.py |
 | layout/ | the Magic script of the core, one file a drawn block, and the picture script |
 | benches/ | ngspice decks, the trim search's command bench, the measurement scripts, and the crossings and design-time configurations |
-| rtl/, cosim/ | trim logic and its d_cosim wrapper |
+| rtl/, cosim/, tb/, flow/ | trim logic, its d_cosim wrapper, its testbench and reset test, and its OpenROAD configuration, SDC and script |
+| model/ | Verilog-A model, its characterisation bench and fit, and the model records |
 | signoff/ | the models and core configurations, the copy of the locked limits and the open items |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet with its plots and the script that makes them, design review table, design notes and the layout picture |
