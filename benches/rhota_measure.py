@@ -132,6 +132,17 @@ def gain_margin(frequency, gain):
     return -20.0 * math.log10(magnitude), frequency_180
 
 
+def signoff_netlists():
+    """The header and netlist that signoff hands a command bench."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name, "")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{name} is not a file")
+        paths.append(path)
+    return tuple(paths)
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder or not os.path.isdir(folder):

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from rhota_measure import MeasureError, fail, run_folder
+from rhota_measure import MeasureError, fail, run_folder, signoff_netlists
 
 TARGET = 1.200
 MIDDLE = 16
@@ -214,15 +214,13 @@ def main():
     try:
         folder = run_folder()
         root = os.getcwd()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.path.isfile(os.environ.get(name, "")):
-                raise MeasureError(f"{name} is not a file")
+        header, netlist = signoff_netlists()
         if not os.path.isfile(os.path.join(root, LIBRARY)):
             raise MeasureError(f"{LIBRARY} is missing; run make cosim")
         supply = float(os.environ["SIGNOFF_VDD"])
         deck = os.path.join(folder, "trim.sp")
         with open(deck, "w") as handle:
-            handle.write(deck_text(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply))
+            handle.write(deck_text(root, header, netlist, supply))
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
             handle.write(f"setcs sourcepath = ( $sourcepath '{root}' )\n")

@@ -253,3 +253,8 @@ Unknown bits in the reset test
 ------------------------------
 
 Icarus Verilog 13 reported an element of an unpacked array of outputs as unknown while every bit was 0, and the first reset test counted 20 unknown bits of 5376. Each copy's outputs are copied into a packed vector before they are checked, and the count is 0.
+
+Amplifier gain at no load with the replica following
+----------------------------------------------------
+
+The model bench reads the amplifier's offset against the pass device's gate drive, with the replica taking its current from the same gate. At no load the slope comes out negative, -1505 at tt and -4774 at ff_hot (model bench, schematic blocks, sign-off run at commit db98d28). A lower gate raises the replica's current and with it the amplifier's bias, and near the no-load point that moves the offset faster than the input pair's gain opposes it. The loop still closes through the pass device and the divider, and the phase margin at no load is 67.7 to 70.0 degrees on the extracted core in the same run. It was not changed.

@@ -332,15 +332,23 @@ def bench_source(run, bench):
     return sources.pop()
 
 
-def read_area(core_run):
-    path = os.path.join(core_run, "report.json")
+def read_report(folder):
+    """A run's report.json and its path."""
+    path = os.path.join(folder, "report.json")
     if not os.path.isfile(path):
         raise DatasheetError(f"missing {path}")
     with open(path) as handle:
         try:
-            figures = json.load(handle)["figures"]
-        except (json.JSONDecodeError, KeyError) as error:
+            return json.load(handle), path
+        except json.JSONDecodeError as error:
             raise DatasheetError(f"{path}: unreadable report ({error})")
+
+
+def read_area(core_run):
+    report, path = read_report(core_run)
+    figures = report.get("figures")
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: unreadable report (no figures)")
     areas = {}
     for cell in ("rhota_core", "rhota_detector"):
         if f"{cell}.area_um2" not in figures:
@@ -355,15 +363,10 @@ def run_name(run):
 
 
 def read_verdict(run):
-    path = os.path.join(run, "report.json")
-    if not os.path.isfile(path):
-        raise DatasheetError(f"missing {path}")
-    with open(path) as handle:
-        try:
-            report = json.load(handle)
-            return report["name"], report["verdict"]
-        except (json.JSONDecodeError, KeyError) as error:
-            raise DatasheetError(f"{path}: unreadable report ({error})")
+    report, path = read_report(run)
+    if "name" not in report or "verdict" not in report:
+        raise DatasheetError(f"{path}: unreadable report (no name or verdict)")
+    return report["name"], report["verdict"]
 
 
 def say(text):

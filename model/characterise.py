@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from fit import (CODES, MIDDLE, POINTS, FitError, capacitances, card_text, curve,  # noqa: E402
                  curve_error, divider_fit, linear_slope, load_points, log_current_curve,
                  output_conductance, split_sweep, worst_difference, zero_crossing)
-from rhota_measure import MeasureError, fail, read_columns, run_folder  # noqa: E402
+from rhota_measure import MeasureError, fail, read_columns, run_folder, signoff_netlists  # noqa: E402
 
 MODEL_LIBRARY = "build/model/rhota.osdi"
 VREF = 1.0
@@ -464,12 +464,9 @@ def main():
     try:
         folder = run_folder()
         root = os.getcwd()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.path.isfile(os.environ.get(name, "")):
-                raise MeasureError(f"{name} is not a file")
+        header, netlist = signoff_netlists()
         if not os.path.isfile(os.path.join(root, MODEL_LIBRARY)):
             raise MeasureError(f"{MODEL_LIBRARY} is missing; run make model")
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         supply = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", "corner")
         write_spiceinit(folder, root)

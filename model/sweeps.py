@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from characterise import (CODES, LOADS, MIDDLE, VREF, characterise, control_start, data,  # noqa: E402
                           head, run_deck, write_spiceinit)
 from fit import FitError  # noqa: E402
-from rhota_measure import MeasureError, fail, run_folder  # noqa: E402
+from rhota_measure import MeasureError, fail, run_folder, signoff_netlists  # noqa: E402
 
 RECORDS = "build/model/sweeps"
 CORNERS = ("tt_cold", "tt", "tt_hot")
@@ -100,10 +100,7 @@ def run_corner():
     try:
         folder = run_folder()
         root = os.getcwd()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.path.isfile(os.environ.get(name, "")):
-                raise MeasureError(f"{name} is not a file")
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header, netlist = signoff_netlists()
         supply = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", "corner")
         write_spiceinit(folder, root)

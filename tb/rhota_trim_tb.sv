@@ -190,6 +190,14 @@ module rhota_trim_tb;
     return distance[index] - distance[nearest] <= band;
   endfunction
 
+  // Read TRIM, store it through TRIM_IN and drop TEST
+  task automatic store(output logic [4:0] kept);
+    kept = trim;
+    test = 1'b0;
+    trim_in = kept;
+    cycles(1);
+  endtask
+
   // Run the tester procedure
   // TEST rises with RST_N low for two cycles, the search gets six cycles, and the code read
   // is stored back through TRIM_IN once TEST falls.
@@ -203,10 +211,7 @@ module rhota_trim_tb;
     cycles(6);
     if (done !== 1'b1)
       fail("DONE is low after six cycles");
-    kept = trim;
-    test = 1'b0;
-    trim_in = kept;
-    cycles(1);
+    store(kept);
     if (done !== 1'b0)
       fail("DONE stays high in normal mode");
   endtask
@@ -262,10 +267,7 @@ module rhota_trim_tb;
     cycles(6);
     if (done !== 1'b1)
       fail("DONE is low six cycles after TEST rose");
-    kept = trim;
-    test = 1'b0;
-    trim_in = kept;
-    cycles(1);
+    store(kept);
     check_kept(kept);
     end_case();
   endtask
@@ -303,10 +305,7 @@ module rhota_trim_tb;
     cycles(2);
     if (done !== 1'b1)
       fail("DONE is low after six cycles of the new search");
-    kept = trim;
-    test = 1'b0;
-    trim_in = kept;
-    cycles(1);
+    store(kept);
     check_kept(kept);
     end_case();
   endtask
@@ -329,10 +328,7 @@ module rhota_trim_tb;
     cycles(6);
     if (done !== 1'b1)
       fail("DONE is low after six cycles");
-    kept = trim;
-    test = 1'b0;
-    trim_in = kept;
-    cycles(1);
+    store(kept);
     check_kept(kept);
     end_case();
   endtask
@@ -358,10 +354,7 @@ module rhota_trim_tb;
     cycles(6);
     if (done !== 1'b1)
       fail("DONE is low after six cycles");
-    kept = trim;
-    test = 1'b0;
-    trim_in = kept;
-    cycles(1);
+    store(kept);
     check_kept(kept);
     end_case();
   endtask

@@ -360,3 +360,20 @@ def test_figures_from_values_reads_the_code():
     values["search_done"] = 0.0
     with pytest.raises(MeasureError):
         trim_search.figures_from_values(values, 1.8)
+
+
+# Netlists handed to a command bench
+def test_signoff_netlists(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert rhota_measure.signoff_netlists() == (str(header), str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(MeasureError):
+        rhota_measure.signoff_netlists()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(MeasureError):
+        rhota_measure.signoff_netlists()
