@@ -6,7 +6,7 @@ Each entry is a failure met while RHOTA was built, with its cause and the fix th
 Pass device drive at ss, -40 C
 ------------------------------
 
-A pass device of 3 mm at L = 0.15 um still needed VSG = 1.01 V for 5 mA at ss, -40 C and 1.6 V, because |Vth| of pfet_01v8 is near 0.9 V there. The planned VSG of 0.95 V would take over 10 mm. The real requirement is the detector margin, GATE at least 130 mV above the low threshold VTL. The low-threshold inverter now has a wide NMOS (200/0.5 um, see below), which puts VTL at 0.42 V at ss and cold (detector_window bench), and the pass device is 5 mm at L = 0.17 um, which leaves its gate at 0.59 V there (pass device alone).
+A pass device of 3 mm at L = 0.15 um still needed VSG = 1.01 V for 5 mA at ss, -40 C and 1.6 V, because the threshold of pfet_01v8 is near -0.9 V there. The planned VSG of 0.95 V would take over 10 mm. The real requirement is the detector margin, GATE at least 130 mV above the low threshold VTL. The low-threshold inverter now has a wide NMOS (200/0.5 um, see below), which puts VTL at 0.42 V at ss and cold (detector_window bench), and the pass device is 5 mm at L = 0.17 um, which leaves its gate at 0.59 V there (pass device alone).
 
 Pass device leakage at ff, 85 C, 1.95 V
 ---------------------------------------
@@ -212,7 +212,7 @@ A minimum load lowers the output that a given excess of pass current makes. Thre
      - 0 us
      - 1.2297 V
 
-The divider now carries a bleed of eight res_high_po segments, 80 kohm in all, from VOUT to VSS. On the schematic the false good is 0 us at every one of the eleven crossings, the worst VALID delay is 35.96 us at ss with low resistors and high capacitors, and the start-up peak is at most 1.2158 V (`signoff sim benches/crossings.toml startup`). The bleed raises the quiescent current at tt from 32.5 to 51.2 uA (quiescent bench, extracted core), against the specification's 80 uA, because the pass device and the adaptive bias both run higher at no load.
+The divider now carries a bleed of eight res_high_po segments, 80 kohm in all, from VOUT to VSS. On the schematic the false good is 0 us at every one of the eleven crossings, the worst VALID delay is 35.96 us at ss with low resistors and high capacitors, and the start-up peak is at most 1.2158 V (`signoff sim benches/crossings.toml startup`). The bleed raises the quiescent current at tt from 32.5 uA (CI run at commit 25f5ca1) to 51.2 uA (sign-off run at commit db98d28), both from the quiescent bench on the extracted core, against the specification's 80 uA, because the pass device and the adaptive bias both run higher at no load.
 
 Trim transient step
 -------------------
@@ -222,27 +222,27 @@ On the extracted core a trim run took about four times as long as on the schemat
 Nearest-code search
 -------------------
 
-The search kept the largest code whose output was at most the target, so every trimmed part sat on average half a step low. At 1 mA the error after trim was -3.67, -3.99 and -3.44 mV at tt, ss_cold and ff_hot, where the middle code alone gave about 0 mV, and -5.85 to 2.07 mV over ten mismatch samples at tt (trim bench, extracted core, sign-off run at commit 25f5ca1). The divider now has a segment of two 1 kohm units in parallel between the tap tree and VSS, which four 15/0.15 um switches short while TEST is low. In test mode it lowers the output by 1.93 mV at the middle code (divider bench, tt), and the search then keeps the code nearest the target. The shift grows with the output as (VOUT/VFB - 1) squared, from 0.90 mV at code -16 to 3.26 mV at code +15, but only its value near 1.200 V counts, and there it is half a step at every corner because it is a ratio of the same units. The steps in normal mode are 3.99 to 4.00 mV at tt, as before. While TEST is high the output reads half a step low, so the trim bench takes the output after trim from its code sweep in normal mode. The error after trim is now 0.28, -0.04 and 0.50 mV at the three corners, with the code nearest the target at each, and -4.08 to 5.09 mV over the 30 mismatch samples (trim bench, extracted core, sign-off run at commit db98d28, which also holds the output bleed described below).
+The search kept the largest code whose output was at most the target, so every trimmed part sat on average half a step low. At 1 mA the error after trim was -3.67, -3.99 and -3.44 mV at tt, ss_cold and ff_hot, where the middle code alone gave about 0 mV, and -5.85 to 2.07 mV over ten mismatch samples at tt (trim bench, extracted core, CI run at commit 25f5ca1). The divider now has a segment of two 1 kohm units in parallel between the tap tree and VSS, which four 15/0.15 um switches short while TEST is low. In test mode it lowers the output by 1.93 mV at the middle code (divider bench, tt, schematic divider, sign-off run at commit db98d28), and the search then keeps the code nearest the target. The shift grows with the output as (VOUT/VFB - 1) squared, from 0.90 mV at code -16 to 3.26 mV at code +15, but only its value near 1.200 V counts, and there it is half a step at every corner because it is a ratio of the same units. The steps in normal mode are 3.99 to 4.00 mV at tt, as before. While TEST is high the output reads half a step low, so the trim bench takes the output after trim from its code sweep in normal mode. The error after trim is now 0.28, -0.04 and 0.50 mV at the three corners, with the code nearest the target at each, and -4.08 to 5.09 mV over the 30 mismatch samples (trim bench, extracted core, sign-off run at commit db98d28, which also holds the output bleed described above).
 
 Model on a false solution
 -------------------------
 
-The first model let the amplifier's offset run on as a straight line beyond its four characterised drives. At tt the operating point put VOUT at 0 V with the gate about a kilovolt above VIN, and after the first load step VOUT fell to -104 V before it jumped to 1.20028 V at 95 us. The model bench refused the run, since the output still moved by 2580 mV in its settling window. The offset curve now bends to a bound over 0.1 V of drive beyond its end points. A weak clamp at each rail (1 mS above a 10 mV knee) gives the gate a DC path from the all-zero first guess, which at ss_cold had left a singular matrix. The model then agrees with the transistors within 0.00005 mV at tt (model bench).
+The first model let the amplifier's offset run on as a straight line beyond its four characterised drives. At tt the operating point put VOUT at 0 V with the gate about a kilovolt above VIN, and after the first load step VOUT fell to -104 V before it jumped to 1.20028 V at 95 us. The model bench refused the run, since the output still moved by 2580 mV in its settling window. The offset curve now bends to a bound over 0.1 V of drive beyond its end points. A weak clamp at each rail (1 mS above a 10 mV knee) gives the gate a DC path from the all-zero first guess, which at ss_cold had left a singular matrix. The model then agrees with the transistors within 0.00005 mV at tt (model bench, sign-off run at commit db98d28). The failing figures come from the model bench at tt while it was being written.
 
 Gate capacitance of the model
 -----------------------------
 
-The gate-to-VIN capacitance was first read from the VIN source current with the gate driven, and came out at -6.47 pF at tt, because that current also carries the transconductance of the amplifier and the pass device. It is now read from the gate current while VIN alone moves with the gate held, and is 5.23 pF at 1 mA and tt (model bench).
+The gate-to-VIN capacitance was first read from the VIN source current with the gate driven, and came out at -6.47 pF at tt, because that current also carries the transconductance of the amplifier and the pass device. It is now read from the gate current while VIN alone moves with the gate held, and is 5.23 pF at 1 mA and tt (model bench, schematic pass device, sign-off run at commit db98d28).
 
 Slow convergence of the amplifier alone
 ---------------------------------------
 
-With rhota_amp driving rhota_pass's gate and the gate held, Newton took about 250 iterations at every DC point, 4232 for 17 points of the FB sweep, and the model bench spent 47 of its 57 s there at tt. Holding the replica's drain instead converged in 321 iterations, so the slow path lies through the replica, ISENSE and the master mirror. Its cause was not found. The bench sweeps in nested loops with one start for each and fewer points, which brings a corner to 18 to 20 s. In the closed loop and in every transient the regulator converges normally.
+With rhota_amp driving rhota_pass's gate and the gate held, Newton took about 250 iterations at every DC point, 4232 for 17 points of the FB sweep, and the model bench spent 47 of its 57 s there at tt (schematic blocks, while the bench was being written). Holding the replica's drain instead converged in 321 iterations, so the slow path lies through the replica, ISENSE and the master mirror. Its cause was not found. The bench sweeps in nested loops with one start for each and fewer points, which brings a corner to 18 to 20 s. In the closed loop and in every transient the regulator converges normally.
 
 Model divider with the bleed
 ----------------------------
 
-When the 80 kohm bleed joined the divider, the fit took the whole VOUT current as the upper leg's, and its own check stopped the bench because the upper leg appeared to move by 14.1% between codes. A 1 uA probe into FB now separates the upper leg from the bleed, and the model carries the bleed as a conductance of its own (12.50 uS at tt).
+When the 80 kohm bleed joined the divider, the fit took the whole VOUT current as the upper leg's, and its own check stopped the bench because the upper leg appeared to move by 14.1% between codes. A 1 uA probe into FB now separates the upper leg from the bleed, and the model carries the bleed as a conductance of its own (12.50 uS at tt, sign-off run at commit db98d28).
 
 Timing derate in the SDC
 ------------------------

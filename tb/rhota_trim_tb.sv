@@ -244,7 +244,7 @@ module rhota_trim_tb;
     offset_uv = 0;
   endtask
 
-  // Run the C7 sequences
+  // Run the test-mode sequences
   task automatic release_with_test_low();
     logic [4:0] kept;
     begin_case("RST_N released with TEST low, then TEST raised");
