@@ -99,7 +99,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 19.0 minutes (1142 s) at commit af41700 and ended with both configurations in SIGNOFF PASS. Its figures equal those of the run at db98d28 above. The sign-off of rhota.toml took 861 s for its rows, most of which goes to the 33 trim searches on the extracted core, and 230 s for the four planted faults.
+On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 19.0 minutes (1142 s) at commit af41700 and 22.3 minutes (1340 s) at commit 58bdc17, after changes to comments and documents only. Both ended with the two configurations in SIGNOFF PASS, and their figures equal those of the run at db98d28 above. In the second run the sign-off of rhota.toml took 1036 s for its rows, most of which goes to the 33 trim searches on the extracted core, and 253 s for the four planted faults.
 
 
 ## Ports
