@@ -82,7 +82,8 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # Search at typical and print the code and the output before and after trim
-trim: setup cosim
+# The bench simulates the drawn core's extraction and loads the model, so both are built first.
+trim: setup layout model cosim
 	signoff sim signoff/rhota.toml trim --corner tt
 
 pytest: setup

@@ -11,8 +11,6 @@ W_SW = 15
 COUNT = [1, 1, 2, 2, 4]
 L_SW = 0.15
 RU = "w=1.41 l=3.14"
-BLEED_OHM = 80e3
-BLEED_SEGMENTS = 8
 
 def mos(name, d, g, s, b, kind, w, l, note=""):
     ad = round(0.29 * w, 4); pd = round(2 * (w + 0.29), 4)
@@ -113,16 +111,6 @@ o("* Short the segment in normal mode")
 o(f"* Four {W_SW}/{L_SW} um devices, as on bit 4, leave about 40 ohm in the leg.")
 for p in range(COUNT[levels - 1]):
     o(mos(f"xswtest{chr(ord('a') + p)}", "foot", "test_b", "VSS", "VSS", "nfet", W_SW, L_SW))
-o("")
-o("* Bleed a minimum load from VOUT")
-o(f"* {BLEED_SEGMENTS} segments of {length_of(BLEED_OHM / BLEED_SEGMENTS)} um make {BLEED_OHM / 1000:.0f} kohm and draw 15 uA at 1.2 V. At no load the amplifier")
-o("* cannot lift the gate as fast as a 100 us supply ramp, and without this load VOUT rode 25 mV high")
-o("* with VALID good at ff, 85 C, 1.95 V and high resistors.")
-node = "VOUT"
-for i in range(BLEED_SEGMENTS):
-    nxt = "VSS" if i == BLEED_SEGMENTS - 1 else f"bleed{i+1}"
-    o(f"xrbleed{i} {node} {nxt} VSS sky130_fd_pr__res_high_po w=1.41 l={length_of(BLEED_OHM / BLEED_SEGMENTS)}")
-    node = nxt
 o("")
 o("* Add the wire loads")
 o("* These capacitors are estimates before layout, 20 fF for the FB route and 5 fF for each tap line.")

@@ -218,19 +218,6 @@ xswtestb foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35
 xswtestc foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswtestd foot test_b VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Bleed a minimum load from VOUT
-* 8 segments of 42.21 um make 80 kohm and draw 15 uA at 1.2 V. At no load the amplifier
-* cannot lift the gate as fast as a 100 us supply ramp, and without this load VOUT rode 25 mV high
-* with VALID good at ff, 85 C, 1.95 V and high resistors.
-xrbleed0 VOUT bleed1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed1 bleed1 bleed2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed2 bleed2 bleed3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed3 bleed3 bleed4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed4 bleed4 bleed5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed5 bleed5 bleed6 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed6 bleed6 bleed7 VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-xrbleed7 bleed7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
-
 * Add the wire loads
 * These capacitors are estimates before layout, 20 fF for the FB route and 5 fF for each tap line.
 cwirefb FB VSS 20f

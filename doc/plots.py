@@ -48,6 +48,14 @@ CHARACTERISTICS = (
         ("startup_final", "Output after start-up, no load to 5 mA"),
         ("dropout_peak", "VOUT peak, VIN ramped to 1.15 V and back"),
     )),
+    ("Light load", (
+        ("line_step_rise", "VOUT excursion, VIN 1.6 to 1.95 V in 1 us, no load to 5 mA"),
+        ("line_step_fall", "VOUT excursion, VIN 1.95 to 1.6 V in 1 us, no load to 5 mA"),
+        ("undershoot_no_load", "Undershoot, no load to 5 mA in 1 us"),
+        ("release_overshoot", "Overshoot, 5 to 0.1 mA in 1 us"),
+        ("quiescent_light", "Quiescent current, no load, no bleed"),
+        ("dc_states", "VOUT of the two no-load operating points, apart"),
+    )),
     ("Valid flag", (
         ("flag_good", "VALID in regulation, 0.1 to 5 mA"),
         ("flag_no_load", "VALID in regulation, no load"),
@@ -91,7 +99,6 @@ SOURCES = {
 LIGHT_LOAD = (
     ("psrr", "psrr_100k_db_no_load", "PSRR at 100 kHz, no load", "dB"),
     ("psrr", "psrr_100k_db_0p1ma", "PSRR at 100 kHz, 0.1 mA", "dB"),
-    ("load_step", "undershoot_no_load_mv", "Undershoot, no load to 5 mA in 1 us", "mV"),
 )
 
 # Rows that the error table reads
@@ -570,6 +577,23 @@ def plot_load_step(plt, figures, config, run, path):
     save(plt, figure, run, TYPICAL, path)
 
 
+def plot_line_step(plt, figures, config, run, path):
+    data = os.path.join(run_folder(run, "load_step", TYPICAL), "line_step_0.dat")
+    time, (vin, vout, valid) = read_trace(data, ["v(VIN)", "v(VOUT)", "v(VALID)"])
+    figure, axes = new_figure(plt)
+    axes.plot(time * 1e6, (vout - vout[0]) * 1000, color="tab:blue", linewidth=1.2, label="VOUT change (mV)")
+    twin = axes.twinx()
+    twin.plot(time * 1e6, vin, color="tab:gray", linewidth=1.0, label="VIN (V)")
+    twin.plot(time * 1e6, valid, color="tab:green", linewidth=1.0, linestyle="--", label="VALID (V)")
+    twin.set_ylabel("VIN, VALID (V)")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("VOUT change (mV)")
+    axes.set_title("Line step 1.6 to 1.95 V in 1 us and back, no load")
+    lines = axes.get_lines() + twin.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], loc="lower right", fontsize=8)
+    save(plt, figure, run, TYPICAL, path)
+
+
 def plot_psrr(plt, figures, config, run, path):
     data = os.path.join(run_folder(run, "psrr", TYPICAL), "psrr_curve.dat")
     frequency, (rejection,) = read_trace(data, ["rejection"])
@@ -651,6 +675,7 @@ def plot_trim_error(plt, figures, config, run, path):
 
 PLOTS = (
     ("load_step.png", plot_load_step),
+    ("line_step.png", plot_line_step),
     ("psrr.png", plot_psrr),
     ("startup.png", plot_startup),
     ("code_sweep.png", plot_code_sweep),

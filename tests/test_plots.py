@@ -314,26 +314,22 @@ def test_script_fails_without_run(tmp_path):
 
 
 def write_light_load(root, corners, skip=None):
-    for corner, (no_load, light, undershoot) in corners.items():
+    for corner, (no_load, light) in corners.items():
         if corner != skip:
             write(os.path.join(root, "spec", "psrr", corner, "run.log"),
                   f"psrr_100k_db_no_load = {no_load}\npsrr_100k_db_0p1ma = {light}\n")
-        write(os.path.join(root, "spec", "load_step", corner, "run.log"), f"undershoot_no_load_mv = {undershoot}\n")
-        for bench in ("psrr", "load_step"):
-            write(os.path.join(root, "spec", bench, corner, "cells.spice"), CORE_CELLS)
+        write(os.path.join(root, "spec", "psrr", corner, "cells.spice"), CORE_CELLS)
 
 
 def test_light_load_table_known(tmp_path):
-    write_light_load(str(tmp_path), {"tt": (5.2, 15.6, 277.8), "ss_cold": (9.1, 18.0, 201.0), "ff_hot": (3.3, 12.4, 310.5)})
+    write_light_load(str(tmp_path), {"tt": (5.2, 15.6), "ss_cold": (9.1, 18.0), "ff_hot": (3.3, 12.4)})
     rows = plots.light_load_table(CONFIG, str(tmp_path))
     assert rows[0][:4] == ["PSRR at 100 kHz, no load", plots.number(5.2), plots.number(9.1), plots.number(3.3)]
-    assert rows[1][1:4] == [plots.number(15.6), plots.number(18.0), plots.number(12.4)]
-    assert rows[2][1:5] == [plots.number(277.8), plots.number(201.0), plots.number(310.5), "mV"]
-    assert rows[2][5] == "extracted core"
+    assert rows[1][1:5] == [plots.number(15.6), plots.number(18.0), plots.number(12.4), "dB"]
+    assert rows[1][5] == "extracted core"
 
 
 def test_light_load_table_missing_corner(tmp_path):
-    write_light_load(str(tmp_path), {"tt": (5.2, 15.6, 277.8), "ss_cold": (9.1, 18.0, 201.0), "ff_hot": (3.3, 12.4, 310.5)},
-                     skip="ff_hot")
+    write_light_load(str(tmp_path), {"tt": (5.2, 15.6), "ss_cold": (9.1, 18.0), "ff_hot": (3.3, 12.4)}, skip="ff_hot")
     with pytest.raises(DatasheetError):
         plots.light_load_table(CONFIG, str(tmp_path))
