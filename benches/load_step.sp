@@ -73,7 +73,7 @@ foreach load 0 100u 1m 5m
   echo "line_fall_mv = $&line_fall"
   echo "line_regulation_mv = $&line_regulation"
   echo "line_false_good_us = $&line_false_good"
-  wrdata line_step_$load.dat v(VOUT) v(VIN) v(VALID)
+  wrdata line_step_{$load}.dat v(VOUT) v(VIN) v(VALID)
 end
 .endc
 .end

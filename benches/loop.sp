@@ -23,6 +23,8 @@ rtgt vtgt_src VTARGET 1k
 xcore VIN VIN 0 VREF IBIAS FBA GATE VOUT VALID rhota_core
 xdivider VIN 0 VOUT FBD TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rhota_divider
 xcomparator VIN 0 VOUT VTARGET CLK TEST CMP rhota_comparator
+xfeedforward VIN 0 GATE IBIAS rhota_feedforward
+xpulldown VIN 0 VOUT FBD VREF IBIAS GATE rhota_pulldown
 vprobe FBA FBD dc 0 ac 0
 iprobe 0 FBA dc 0 ac 0
 

@@ -237,7 +237,7 @@ The gate-to-VIN capacitance was first read from the VIN source current with the 
 Slow convergence of the amplifier alone
 ---------------------------------------
 
-With rhota_amp driving rhota_pass's gate and the gate held, Newton took about 250 iterations at every DC point, 4232 for 17 points of the FB sweep, and the model bench spent 47 of its 57 s there at tt (schematic blocks, while the bench was being written). Holding the replica's drain instead converged in 321 iterations, so the slow path lies through the replica, ISENSE and the master mirror. Its cause was not found. The bench sweeps in nested loops with one start for each and fewer points, which brings a corner to 18 to 20 s. In the closed loop and in every transient the regulator converges normally.
+With rhota_amp driving rhota_pass's gate and the gate held, Newton took about 250 iterations at every DC point, 4232 for 17 points of the FB sweep, and the model bench spent 47 of its 57 s there at tt (schematic blocks, while the bench was being written). Holding the replica's drain instead converged in 321 iterations. A later look on the extracted core found that the nodes that fail to settle are FOLDA, FOLDB, TAIL, MIRROR, SINKA and SINKB, while the bias lines settle, and that with ISENSE held at its operating voltage the amplifier converges in 19 iterations (582 at 1.65 V). The replica's own loop is open while the gate is held, so it is not the cause, which was not found. The bench sweeps in nested loops with one start for each and fewer points, which brings a corner to 18 to 20 s. In the closed loop and in every transient the regulator converges normally.
 
 Model divider with the bleed
 ----------------------------
@@ -257,4 +257,25 @@ Icarus Verilog 13 reported an element of an unpacked array of outputs as unknown
 Amplifier gain at no load with the replica following
 ----------------------------------------------------
 
-The model bench reads the amplifier's offset against the pass device's gate drive, with the replica taking its current from the same gate. At no load the slope comes out negative, -1505 at tt and -4774 at ff_hot (model bench, schematic blocks, sign-off run at commit db98d28). A lower gate raises the replica's current and with it the amplifier's bias, and near the no-load point that moves the offset faster than the input pair's gain opposes it. The loop still closes through the pass device and the divider, and the phase margin at no load is 67.7 to 70.0 degrees on the extracted core in the same run. It was not changed.
+The model bench reads the amplifier's gain from FB to the gate current with the replica taking its current from the same gate. At no load it comes out negative, -1505 at tt and -4774 at ff_hot with the output bleed (model bench, schematic blocks, sign-off run at commit db98d28), and -1637 at tt and -72285 at ss_cold without it, while ff_hot gives +409 (model bench, the same blocks, while the bleed was being removed). The cause is a local positive loop: a lower gate raises the replica's current, the master current and the amplifier's bias, and at no load the bias moves the output current more than the lost drive does. With FB and VOUT held and the replica's drain split off on a copy of the extracted core, the gain around gate, replica, master and amplifier output is 2.02 at tt, 0.94 at ss_cold and 0.44 at ff_hot, and 0.71 to 2.36 at the crossings ff 1.6 V 85 C, ff 1.95 V -40 C and ss 1.6 V 85 C. Above 1 the amplifier's output conductance turns negative (-14.9 nS at tt).
+
+The loop through the pass device and the divider is about ten thousand times stronger at the gate (-168 uS against -15 nS at tt), so the regulator keeps one DC state. With the gate held by a source and swept from VSS to VIN, and the rest of the loop closed, the amplifier's current into the gate crosses zero once at every corner and crossing named above, at the settled gate. The dc_states bench settles the no-load regulator from the gate at VIN and at VSS, and row dc_states holds the two outputs within 1 mV (0.00015 mV at tt in the first run of the deck). Removing the fixed 0.25 uA on VBPC (XMQ2) would bring the local gain to 0.61 at tt, but it undoes the light-load headroom repair above, so the amplifier was not changed.
+
+Two starts at no load
+---------------------
+
+The two-start deck first solved the operating point twice with a nodeset on the gate at VIN and at VSS. On a latch of two cross-coupled stages the nodeset chose the state only when plain Newton converged, and gmin or source stepping put both starts on the metastable point. On the regulator plain Newton never converged from VSS and needed about 1040 iterations from VIN, so op always fell back on gmin stepping, which discards the nodeset, and the two starts agreed whatever the circuit did. The deck now holds the gate at a rail with .ic for the initial point, where the solution is unique, releases it into a 150 us transient, and turns off the transient fallback of the operating point so that a failed start prints no figure.
+
+Supply feed-forward
+-------------------
+
+A supply step of 1.6 to 1.95 V in 1 us moved VOUT by +210.9 and -256.2 mV at no load and tt, and by +107.8 and -142.8 mV at 0.1 mA (load_step bench, extracted core, no bleed). The gate follows only about a quarter of the step through Cgs against Cc, and at light load the loop is too slow to move it back. An ideal current of K dVIN/dt into GATE, outside the loop, showed what a feed-forward must deliver: K = 15 pF left about 47 mV each way, K = 20 pF left 14 mV on the edge but a 99 mV dip after the rising edge, and K = 19 pF with a first-order lag of 50, 100 and 150 ns left 27, 38 and 48 mV (regulator on the extracted core at tt and no load, runs made while designing). The gain must be close to (Cc + C_gate) and the response fast.
+
+A sense MIM into a diode that idles at a small keep-alive was too slow. The diode's node must move by nVt ln(I_signal/I_rest) before it carries the edge's current, and with an ideal 19 pF mirror the no-load step was 121 and 115 mV at 7 nA of keep-alive, 95 and 89 mV at 23 nA and 68 and 62 mV at 74 nA. rhota_feedforward therefore holds each sense node with a small local loop, a flipped follower for a rising supply and a super source follower for a falling one, and mirrors the loop's current into GATE through mirrors whose input units are offered less current than their bias units supply, so both outputs rest off. Four failures were met on the way:
+
+* The undamped flipped follower relaxation-oscillated, with 67 uA spikes into GATE. A 40 kohm res_high_po in series with each sense MIM damps it.
+* The two loops share one bias line, and after a 10 mV supply step both oscillated without end through it. A 0.8 pF MIM from the bias line to VIN stops it.
+* At ss_cold the falling loop's 21 nA load gave a response time of 287 ns and -73 mV at 0.1 mA. Six units (31 nA) give 105 ns and -34 mV.
+* ngspice bins a multi-finger device on its total width, so nf devices gave a rising gain of 7.2 pF where single fingers gave 16.5 pF (ss_cold), and pfet_01v8 at L = 8 um with more than one finger fails the model's check. Every unit is an instance of its own, as Magic extracts them.
+
+The push gain still depends on the gate's distance from VIN, 19.7 pF at ss_cold (0.73 V) and 13.8 pF at ff_hot (0.21 V), so ss_cold is slightly over-compensated and ff_hot under-compensated. The block draws 85 to 90 nA from VIN at rest, in its two sense loops and its bias line, and nothing into or out of GATE (0.02 nA at tt). These figures come from ngspice runs of the regulator on the extracted core at the three corners while the block was designed; the sign-off figures are in the README.
