@@ -279,3 +279,40 @@ A sense MIM into a diode that idles at a small keep-alive was too slow. The diod
 * ngspice bins a multi-finger device on its total width, so nf devices gave a rising gain of 7.2 pF where single fingers gave 16.5 pF (ss_cold), and pfet_01v8 at L = 8 um with more than one finger fails the model's check. Every unit is an instance of its own, as Magic extracts them.
 
 The push gain still depends on the gate's distance from VIN, 19.7 pF at ss_cold (0.73 V) and 13.8 pF at ff_hot (0.21 V), so ss_cold is slightly over-compensated and ff_hot under-compensated. The block draws 85 to 90 nA from VIN at rest, in its two sense loops and its bias line, and nothing into or out of GATE (0.02 nA at tt). These figures come from ngspice runs of the regulator on the extracted core at the three corners while the block was designed; the sign-off figures are in the README.
+
+Load-step pull-down
+-------------------
+
+Without the bleed a step from no load to 5 mA undershot 278.0, 216.8 and 318.3 mV at tt, ss_cold and ff_hot, and a release from 5 to 0.1 mA overshot 90.3, 69.2 and 110.0 mV (regulator on the extracted core, runs made while designing). On the release the pass current follows the falling load until its last few hundred microamperes, and then VOUT jumps by about 76 mV in 0.27 us, because the adaptive bias falls with the pass current and the loop slows just as the error appears. Only 7.6 pC of excess charge reaches the 100 pF, so a pull-down of a few hundred microamperes that acts within a fraction of a microsecond is enough.
+
+rhota_pulldown compares FB with VREF in two small comparators biased from the IBIAS line. Each threshold is a ratio of unit mirror devices (5 to 4 above VREF, 3 to 2 below), and each output is a current that grows with the overdrive, which drives an NMOS pull-down on VOUT or on GATE. These failures were met on the way:
+
+* Plain comparators at about 40 nA did nothing, since their output slewed at about 1 V/us and the ff_hot overshoot stayed at 110.1 mV. The overshoot comparator's tail is now raised by a small replica of the pass device on GATE, so it is fast when a release starts from a heavy load and idles on its bias unit at no load.
+* On/off pull-downs with a delay oscillated. A version with minimum-length drivers rang at about 3 MHz at ff_hot (93 mV overshoot, 92 mV dip). Outputs that follow the overdrive as a current settle.
+* Ratios set by device width did not hold, because of narrow-width effects (thresholds of 7.7, 3.9 and 11.1 mV for a ratio of 1.6), and some finger sizes stopped ngspice with invalid model parameters. Every ratio is now a count of repeated unit instances.
+* PMOS copies at L = 0.15 um leaked 99 nA a unit at ff_hot, a standing sink of about 7 uA on VOUT. They are 0.25 um long, and one bias unit on each drive node takes what leaks.
+* The replica's boost on the undershoot comparator made a second DC state, GATE at 18 mV and VOUT at 1.79 V at tt and ss_cold. The replica feeds the overshoot tail only, and the undershoot tail is raised by a 30 x 30 um MIM from VOUT.
+* That MIM then held the gate drive on after VOUT turned, and VOUT rebounded by 212 mV at tt after the step from no load. A lighter drive node and a switch that clears it once a rising VOUT lifts the tail remove the rebound.
+* The replica with GATE at VSS drew 85 to 99 uA and fired the overshoot comparator 100 mV below VREF at ss_cold. A series PMOS with its gate at VSS caps it near 15 to 38 uA, at a cost of 3 to 5 mV of overshoot.
+
+The block draws 87 to 97 nA at rest (pulldown bench), and its replica adds a current that grows with the load, about 4 uA at 5 mA and 15 to 38 uA with the gate at VSS. Ten mismatch samples of the pulldown bench at each corner, outside CI, put the overshoot threshold at 5.1 to 14.7 mV at FB. The gate pull-down's DC threshold is 65 mV at ff_hot, where only its transient path acts.
+
+Line step at ff_hot and no load
+-------------------------------
+
+In the sign-off run at commit 005a033 the largest VOUT excursion on the rising supply edge is 61.8 mV at ff_hot and no load, against the project's 60 mV, while every other corner and load is within 54.5 mV. The run starts from an operating point at 1.6 V, so the sense loops start from rest. A run that began with a falling edge 5 us earlier read 53.2 mV at the same point, because the rising gain is higher after a falling edge. The push gain falls where the gate sits close to VIN (13.8 pF at ff_hot against 19.7 pF at ss_cold), so the attempts trade ff_hot against ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_hot, no load, rise
+     - ss_cold, no load, dip after the rise
+   * - 24 push units, as built
+     - 53.2 mV after a falling edge, 61.8 mV from rest
+     - 50.0 mV
+   * - 28 push units
+     - 41.6 mV after a falling edge
+     - 71.1 mV
+
+The second attempt came from copies of the no-load line deck on the extracted core with both blocks, outside CI. Row line_step_rise stands in signoff/pending with its best figure until a push gain that does not depend on the gate's distance from VIN is found.
