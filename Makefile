@@ -104,7 +104,7 @@ headroom: setup
 
 # Run the short benches once at the crossings outside the sign-off corners
 # Every bench runs even when one misses a row, and the misses are listed at the end.
-CROSSING_BENCHES := loop psrr load_step flag flag_idle kick comparator startup dropout_ramp detector_window divider
+CROSSING_BENCHES := loop psrr load_step flag flag_idle kick comparator startup dropout_ramp detector_window divider dc_states feedforward pulldown
 
 crossings: setup
 	@mkdir -p build/crossings
