@@ -39,7 +39,7 @@ let gate_idle = v(GATE_IDLE)
 alter vgate dc = $&gate_idle
 
 * Sweep FB across VREF
-dc vfb 0.9 1.1 0.2m
+dc vfb 0.7 1.3 0.2m
 let output_sink = -1e6 * i(vout)
 let gate_sink = -1e6 * i(vgate)
 

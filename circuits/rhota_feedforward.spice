@@ -13,6 +13,23 @@ XMB4 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=
 * Both loops take their loads from VBP. Without this capacitor a kick on one load's drain reaches the other loop through VBP, and both oscillate at idle after a 10 mV supply step.
 XCB0 VBP VIN sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF to VIN, which the bias follows
 
+* Detect the bias
+* READY rises once two bias units carry more than a quarter-size copy of XMB0, which is within about 25 mV of VBP's settled level.
+XMY0 READY VBP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMY1 READY VBP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMY2 READY IBIAS READY_STACK1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 5 nA, the block's only standing cost of the start-up path
+XMY3 READY_STACK1 IBIAS READY_STACK2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMY4 READY_STACK2 IBIAS READY_STACK3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMY5 READY_STACK3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMY6 READY_N READY VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMY7 READY_N READY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for a threshold well above READY's leakage level before the bias is up
+XMY8 VSS READY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor that holds READY at VSS while the supply ramps
+
+* Start the bias line
+* VBP follows VIN through its bypass while the supply ramps, and XMB0 alone took until 94 us of a 100 us ramp to bring it down, so the push mirror copied the ramp into GATE with no rest offset. Pull VBP down with about ten copies of XMB0 until READY rises.
+XMK0 KICK IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 200 nA, 0.21 of the 1 uA diode
+XMK1 VBP READY_N KICK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half a micron long to keep its leakage out of VBP at ff and hot
+
 * Copy the bias in units of 5 nA
 * Every multi-finger device is written one instance a finger. ngspice bins these models on the instance's total width, which moved the mirror ratios by up to half against single fingers, and at L=8 several fingers fail the model check (negative Vsat).
 * The four units on PUSH give 21 nA and the two on FEED 10.5 nA, more than the copies draw at rest, so both output mirrors idle at zero and only an edge turns them on.
