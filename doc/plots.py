@@ -96,9 +96,11 @@ SOURCES = {
 }
 
 # Figures at light load, printed by the benches under names of their own
+# The count is how many times a run prints the figure, once for each load, and the table gives the largest.
 LIGHT_LOAD = (
-    ("psrr", "psrr_100k_db_no_load", "PSRR at 100 kHz, no load", "dB"),
-    ("psrr", "psrr_100k_db_0p1ma", "PSRR at 100 kHz, 0.1 mA", "dB"),
+    ("psrr", "psrr_100k_db_no_load", "PSRR at 100 kHz, no load", "dB", 1),
+    ("psrr", "psrr_100k_db_0p1ma", "PSRR at 100 kHz, 0.1 mA", "dB", 1),
+    ("load_step", "line_false_good_us", "VALID good with VOUT over 50 mV off, line steps, no load to 5 mA", "us", 4),
 )
 
 # Rows that the error table reads
@@ -248,6 +250,11 @@ def limit_text(spec):
 
 def read_printed(path, name):
     """The one figure NAME that a log prints as 'NAME = value'."""
+    return read_printed_all(path, name, 1)[0]
+
+
+def read_printed_all(path, name, count):
+    """Every figure NAME that a log prints as 'NAME = value', which must be COUNT of them."""
     if not os.path.isfile(path):
         raise DatasheetError(f"missing {path}")
     found = []
@@ -259,9 +266,9 @@ def read_printed(path, name):
                     found.append(float(match.group(2)))
                 except ValueError:
                     raise DatasheetError(f"{path}: {name} = '{match.group(2)}' is not a number")
-    if len(found) != 1 or not math.isfinite(found[0]):
-        raise DatasheetError(f"{path}: {len(found)} readable lines of {name}, not one")
-    return found[0]
+    if len(found) != count or not all(math.isfinite(value) for value in found):
+        raise DatasheetError(f"{path}: {len(found)} readable lines of {name}, not {count}")
+    return found
 
 
 def read_sweep(path):
@@ -450,8 +457,8 @@ def list_table(columns, rows, widths=None):
 def light_load_table(config, run):
     """Figures at light load at each corner, from each run's log."""
     rows = []
-    for bench, name, parameter, unit in LIGHT_LOAD:
-        values = [read_printed(os.path.join(run_folder(run, bench, corner), "run.log"), name)
+    for bench, name, parameter, unit, count in LIGHT_LOAD:
+        values = [max(read_printed_all(os.path.join(run_folder(run, bench, corner), "run.log"), name, count))
                   for corner in config["corners"]]
         rows.append([parameter] + [number(value) for value in values] + [unit, bench_source(run, bench), bench])
     return rows

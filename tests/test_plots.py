@@ -313,12 +313,16 @@ def test_script_fails_without_run(tmp_path):
     assert not os.path.exists(tmp_path / "out" / "results.rst")
 
 
-def write_light_load(root, corners, skip=None):
+def write_light_load(root, corners, skip=None, false_good=None):
     for corner, (no_load, light) in corners.items():
         if corner != skip:
             write(os.path.join(root, "spec", "psrr", corner, "run.log"),
                   f"psrr_100k_db_no_load = {no_load}\npsrr_100k_db_0p1ma = {light}\n")
         write(os.path.join(root, "spec", "psrr", corner, "cells.spice"), CORE_CELLS)
+        times = (false_good or {}).get(corner, (0, 0, 0, 0))
+        write(os.path.join(root, "spec", "load_step", corner, "run.log"),
+              "".join(f"line_false_good_us = {time}\n" for time in times))
+        write(os.path.join(root, "spec", "load_step", corner, "cells.spice"), CORE_CELLS)
 
 
 def test_light_load_table_known(tmp_path):
@@ -327,6 +331,21 @@ def test_light_load_table_known(tmp_path):
     assert rows[0][:4] == ["PSRR at 100 kHz, no load", plots.number(5.2), plots.number(9.1), plots.number(3.3)]
     assert rows[1][1:5] == [plots.number(15.6), plots.number(18.0), plots.number(12.4), "dB"]
     assert rows[1][5] == "extracted core"
+
+
+# The line-step false good is the largest of its four loads, whichever load prints it
+def test_light_load_table_largest_false_good(tmp_path):
+    write_light_load(str(tmp_path), {"tt": (5.2, 15.6), "ss_cold": (9.1, 18.0), "ff_hot": (3.3, 12.4)},
+                     false_good={"tt": (0.75, 0, 0.1, 0), "ss_cold": (0, 0.1, 0, 0.75), "ff_hot": (0, 0, 0, 0)})
+    rows = plots.light_load_table(CONFIG, str(tmp_path))
+    assert rows[2][1:5] == [plots.number(0.75), plots.number(0.75), plots.number(0), "us"]
+
+
+def test_light_load_table_short_false_good(tmp_path):
+    write_light_load(str(tmp_path), {"tt": (5.2, 15.6), "ss_cold": (9.1, 18.0), "ff_hot": (3.3, 12.4)},
+                     false_good={"ss_cold": (0, 0.1, 0)})
+    with pytest.raises(DatasheetError, match="3 readable lines of line_false_good_us, not 4"):
+        plots.light_load_table(CONFIG, str(tmp_path))
 
 
 def test_light_load_table_missing_corner(tmp_path):
