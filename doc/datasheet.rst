@@ -3,24 +3,26 @@ RHOTA capless LDO regulator
 
 RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA to the analog front end of an image sensor, from a supply of 1.6 to 1.95 V and from -40 to 85 C. It needs no capacitor of its own at the output, and it is stable with the 100 pF that the front end presents.
 
-A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a 14.4 pF Miller capacitor from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider closes the loop, and a 5-bit code selects one of 32 taps at its ground end in steps of about 4 mV. A regulation-valid detector made of choked inverters with lopsided thresholds watches the pass gate and drives VALID. In test mode a StrongARM comparator compares the output with a target from the tester, and a successive-approximation search in the trim logic finds the code that you then store.
+A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a 14.4 pF Miller capacitor from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider closes the loop, and a 5-bit code selects one of 32 taps at its ground end in steps of about 4 mV. A regulation-valid detector made of choked inverters with lopsided thresholds watches the pass gate and drives VALID. In test mode a StrongARM comparator compares the output with a target from the tester, and a successive-approximation search in the trim logic finds the code that you then store. Beside the core, a supply feed-forward (rhota_feedforward) pushes or pulls the charge of a supply edge into the pass gate, and a transient pull-down (rhota_pulldown) sinks current from VOUT while FB stands above VREF and from the pass gate while it stands below, after a load step. Both rest at about 0.1 uA, so the light-load transients hold without a standing output load.
 
 .. code-block:: text
 
-    VIN ──┬───────────────── rhota_core ─────────────────────────────┐
-          │ ┌──────────────────────────────────────────────────────┐ │
-    VREF ─┼─┤ rhota_amp          GATE     rhota_pass               │ │
-    IBIAS─┼─┤ folded cascode ───────────► pfet_01v8, replica, Cc ──┼─┼── VOUT ──► 0 to 5 mA, 100 pF
-          │ │ adaptive bias ◄──────────── ISENSE                   │ │
-          │ │       │ IBDET     GATE                               │ │
-          │ │       ▼            ▼                                 │ │
-    VDET ─┼─┤ rhota_detector (own cell) ──────────────────────────┼─┼── VALID
-          │ └───────▲──────────────────────────────────────────────┘ │
-          │         │ FB                                             │
-          │   rhota_divider ◄── VOUT                                 │
-          │   graded taps at VSS ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
-          │                                         ▲ CMP            │
-          └──────────────────────────── rhota_comparator ◄───────────┴── VOUT, VTARGET, CLK, TEST
+     VIN ──┬───────────────── rhota_core ─────────────────────────────┐
+           │ ┌──────────────────────────────────────────────────────┐ │
+     VREF ─┼─┤ rhota_amp          GATE     rhota_pass               │ │
+     IBIAS─┼─┤ folded cascode ───────────► pfet_01v8, replica, Cc ──┼─┼── VOUT ──► 0 to 5 mA, 100 pF
+           │ │ adaptive bias ◄──────────── ISENSE                   │ │
+           │ │       │ IBDET     GATE                               │ │
+           │ │       ▼            ▼                                 │ │
+     VDET ─┼─┤ rhota_detector (own cell) ──────────────────────────┼─┼── VALID
+           │ └───────▲───────────────────▲───────────────▲──────────┘ │
+           │         │ FB                │ GATE          │ VOUT, GATE │
+           ├─────────┼─► rhota_feedforward   rhota_pulldown ◄── FB    │
+           │         │   VIN's slope         load steps               │
+           │   rhota_divider ◄── VOUT                                 │
+           │   graded taps at VSS ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
+           │                                         ▲ CMP            │
+           └──────────────────────────── rhota_comparator ◄───────────┴── VOUT, VTARGET, CLK, TEST
 
 Pins
 ----
@@ -187,6 +189,13 @@ Load step
 
    VOUT at tt as the load steps from 0.1 to 5 mA in 1 us and back.
 
+Line step
+~~~~~~~~~
+
+.. figure:: line_step.png
+
+   VOUT at tt and no load as VIN steps from 1.6 to 1.95 V in 1 us and back.
+
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
@@ -197,13 +206,13 @@ Supply rejection
 Limits of use
 -------------
 
-The rows above hold from 0.1 to 5 mA where they name a load range. Below 0.1 mA some figures are weaker. The divider draws about 35 uA from VOUT in every state (20 uA in the feedback legs and 15 uA in a bleed), so the pass device never runs below that even when your load is zero.
+The rows above hold from 0.1 to 5 mA where they name a load range, and the rows of the Light load group hold from no load to 5 mA. The divider draws 20 uA from VOUT in every state, so the pass device never runs below that even when your load is zero.
 
-PSRR at light load. At no load the output pole and the crossover both fall, and the rejection at 100 kHz falls with them. The Light load table under Electrical characteristics gives it at no load and at 0.1 mA at each corner. If your load spends time below 0.1 mA, supply ripple near 100 kHz will reach VOUT with little attenuation. The PSRR against load through the model is under Model.
+Supply steps. A supply edge of 1.6 to 1.95 V in 1 us, or back, moves VOUT by at most 49.9 mV falling and 54.7 mV rising at every corner and load, with one exception: at ff_hot and no load the rising edge moves it by 61.5 mV, above the project's 60 mV. The figures for each corner are in the Light load table. At the crossings outside the sign-off corners the line steps at no load and 0.1 mA reach 65.0 mV rising and 106.2 mV falling (`make crossings`, schematic), so keep supply edges on VIN slower than 1 us or keep a load of at least 1 mA where your front end cannot take that.
 
-Undershoot from no load. A step from no load to 5 mA in 1 us undershoots more than the specification's step from 0.1 mA, because the amplifier's adaptive bias starts from its lowest current. The Light load table gives it at each corner. Keep a standing load of at least 0.1 mA if your front end steps from idle to full current.
+PSRR at light load. At no load the output pole and the crossover both fall, and the rejection at 100 kHz falls with them. The Light load table gives it at no load and at 0.1 mA at each corner. If your load spends time below 0.1 mA, supply ripple near 100 kHz will reach VOUT with little attenuation. The PSRR against load through the model is under Model.
 
-Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings`, schematic), with VREF and IBIAS rising over the first 60 us. At no load the amplifier lifts the gate through the Miller capacitor with little more than its fixed bias, and the bleed is sized so that VALID reads no false good on a 100 us ramp at ff, 85 C and 1.95 V. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
+Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings`, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
 
 Layout
 ------
@@ -217,7 +226,7 @@ The drawn core, rhota_core, holds the amplifier, the pass device with its replic
 Model
 -----
 
-model/rhota.va is a Verilog-A model of the regulator for OpenVAF (`make model` compiles it into build/model/rhota.osdi). Its ports are VIN, VSS, VOUT and VREF, and the trim code is the parameter trim, from -16 to +15. It holds the divider's ratio at each of the 32 codes, the amplifier's offset, gain and transconductance, the pass device's current, transconductance and output conductance at four gate drives, the capacitances at the gate and the output, and the 15 uA bleed. It holds while the loop regulates and has no dropout, current limit or reverse current. circuits/rhota_model.spice wraps it as a cell whose card comes from `.param rhota_*` lines.
+model/rhota.va is a Verilog-A model of the regulator for OpenVAF (`make model` compiles it into build/model/rhota.osdi). Its ports are VIN, VSS, VOUT and VREF, and the trim code is the parameter trim, from -16 to +15. It holds the divider's ratio at each of the 32 codes, the amplifier's offset, gain and transconductance, the pass device's current, transconductance and output conductance at four gate drives, the capacitances at the gate and the output, and a bleed conductance, which the fit finds near zero now that the divider has no bleed (12 pS at tt in the sign-off run at commit 9a4e26e). It holds while the loop regulates and has no dropout, current limit or reverse current. circuits/rhota_model.spice wraps it as a cell whose card comes from `.param rhota_*` lines.
 
 The model bench (model/characterise.py) fits every parameter at each corner from runs of the blocks alone: the divider at all 32 codes, rhota_amp driving the gate of rhota_pass with VOUT held, and the pass device's gate swept at five VSD values. It then runs the model and the whole transistor regulator (extracted core) through the same load steps, and row model_agreement holds the largest difference in VOUT at 0.1, 1 and 5 mA within the specification's 3 mV. The figures are in the Model and trim logic table.
 

@@ -300,7 +300,7 @@ The block draws 87 to 97 nA at rest (pulldown bench), and its replica adds a cur
 Line step at ff_hot and no load
 -------------------------------
 
-In the sign-off run at commit 005a033 the largest VOUT excursion on the rising supply edge is 61.8 mV at ff_hot and no load, against the project's 60 mV, while every other corner and load is within 54.5 mV. The run starts from an operating point at 1.6 V, so the sense loops start from rest. A run that began with a falling edge 5 us earlier read 53.2 mV at the same point, because the rising gain is higher after a falling edge. The push gain falls where the gate sits close to VIN (13.8 pF at ff_hot against 19.7 pF at ss_cold), so the attempts trade ff_hot against ss_cold.
+In the sign-off runs at commits 005a033 and 9a4e26e the largest VOUT excursion on the rising supply edge is 61.8 mV at ff_hot and no load, against the project's 60 mV, while every other corner and load is within 54.5 mV. The run starts from an operating point at 1.6 V, so the sense loops start from rest. A run that began with a falling edge 5 us earlier read 53.2 mV at the same point, because the rising gain is higher after a falling edge. The push gain falls where the gate sits close to VIN (13.8 pF at ff_hot against 19.7 pF at ss_cold), so every attempt below trades ff_hot against ss_cold, where the figure is the dip below the starting level after the rise.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +309,28 @@ In the sign-off run at commit 005a033 the largest VOUT excursion on the rising s
      - ff_hot, no load, rise
      - ss_cold, no load, dip after the rise
    * - 24 push units, as built
-     - 53.2 mV after a falling edge, 61.8 mV from rest
-     - 50.0 mV
+     - 61.8 mV from rest, 53.2 mV after a falling edge
+     - 54.5 mV
    * - 28 push units
      - 41.6 mV after a falling edge
      - 71.1 mV
+   * - 26 push units
+     - 53.0 mV from rest
+     - 65.8 mV
+   * - 24 push units and their diode at L = 0.5 um
+     - 54.0 mV from rest
+     - 63.8 mV
 
-The second attempt came from copies of the no-load line deck on the extracted core with both blocks, outside CI. Row line_step_rise stands in signoff/pending with its best figure until a push gain that does not depend on the gate's distance from VIN is found.
+The second attempt came from copies of the no-load line deck on the extracted core with both blocks, and the third from copies of the load_step bench on the extracted core at commit a5b1c78, all outside CI. The as-built ss_cold figure is from the same load_step deck (the earlier no-load deck gave 50.0 mV). In the feedforward bench, with the gate 0.45 V below VIN, the longer units raised the rising gain at ss_cold from 17.4 to 19.5 pF and left ff_hot at 14.8 pF, which widens the spread between corners. No attempt changes the falling edge or the load steps by more than 0.2 mV. Row line_step_rise stands in signoff/pending with its best figure, 61.8 mV, until the push gain no longer depends on the gate's distance from VIN.
+
+Start-up at the crossings without the bleed
+-------------------------------------------
+
+With the bleed removed, `make crossings` at commit a5b1c78 (schematic) read no false good on the 100 us ramp at ten of the eleven crossings, the bleed's own case at ff, 85 C, 1.95 V with high passives included, but 0.83 us at fs, 85 C, 1.95 V and no load. The cause was the feed-forward's bias line. VBP follows VIN through its 0.8 pF bypass while the supply ramps, and its one 21 nA unit brought it within 10 mV of its settled level only at 94 us. Until then the bias units carried almost nothing, so the rising loop's RISE node sat near 0.8 V instead of 0.13 V and the push mirror copied the ramp's current into GATE with no rest offset. At that crossing the push grew from 0.73 to 6.6 uA between 66 and 69.5 us, against at most 1.05 uA of pull from the amplifier at no load. GATE rose to 74 mV below VIN, VOUT fell to 0.976 V, overshot to 1.252 V once the gate pull-down caught it, and rang, and the detector's ready stage released VALID at 75.6 us in a dip to 1.169 V. The same start dipped VOUT to 0.906 V at ss, -40 C, 1.6 V with low resistors and high capacitors and to 0.989 V at ff, -40 C, 1.95 V, where the ready stage still held VALID low. These figures come from copies of the start-up deck at that crossing.
+
+Removing the pull-down left the false good in place (0.99 us), while an ideal kick of 200 nA on VBP that stopped 15 mV short of its settled level removed it at every crossing and load in the same copies. rhota_feedforward now starts VBP as the detector starts PBIAS: a ready stage compares two bias units with a quarter-size copy of XMB0 and ends a kick of about ten copies of XMB0 once VBP is within about 25 mV of its level. The feed-forward's rest current rose from 84.7, 87.0 and 88.9 nA (feedforward bench at commit a5b1c78) to 90.0, 92.5 and 99.4 nA at tt, ss_cold and ff_hot (sign-off run at commit 2f7abb6), and its gains moved by less than 0.05 pF. `make crossings` at commit 2f7abb6 (schematic) then reads no false good at any crossing and load, with a worst VALID delay of 35.84 us (ss, -40 C, 1.6 V, low resistors and high capacitors) and a start-up peak of at most 1.2111 V at 1 mA. The rows that the crossings still miss are in signoff/pending.
+
+Crossing misses without the bleed
+---------------------------------
+
+`make crossings` at commit 2f7abb6 (schematic) misses four rows that the sign-off corners meet. The line steps at no load and 0.1 mA reach 65.0 mV on the rising edge at ff, 85 C, 1.95 V with high passives and 106.2 mV on the falling edge at fs, 85 C, 1.95 V and 0.1 mA, with seven falling runs over 60 mV, all at no load or 0.1 mA and most at the hot crossings. The VOUT peak on the dropout ramp is 1.2230 V at sf, -40 C, 1.6 V and 0.1 mA, against 1.22 V, while the circuit with the bleed met it at every crossing. The output pull-down's threshold is 4.75 mV at fs, -40 C, 1.6 V and 5.59 mV at ff, -40 C, 1.95 V, against the project's 6 mV. No attempt at these has been recorded yet, and all four stand in signoff/pending.

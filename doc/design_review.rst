@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut. Cases 12 to 25 came from a third reading, of the plan for the drawn core, the model and the logic, and of the first cut measured by simulation. Cases 12 to 16 are faults of that plan and cases 17 to 25 faults of the first cut.
+The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut. Cases 12 to 25 came from a third reading, of the plan for the drawn core, the model and the logic, and of the first cut measured by simulation. Cases 12 to 16 are faults of that plan and cases 17 to 25 faults of the first cut. Cases 26 to 43 came from a fourth reading, of the signed-off design and of the plan for light load, power-down and the drawn macro. Cases 26 to 38 are faults of the signed-off design and cases 39 to 43 faults of that plan. A case marked not built yet waits for the power-down mode, the drawn macro, or later work on the model, the comparator and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was built, against the specification an
    * - 11
      - Passives against transistors. Fast transistors with low Cc and high resistors raise the crossover, lower the output pole and the feedback pole together.
      - may break phase_margin
-     - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic. On the circuit with the output bleed (`make crossings` at commit 120266e, schematic) the least phase margin is 65.5 degrees (ss, -40 C, low passives, no load), the least PSRR at 100 kHz 26.6 dB (ff, -40 C, 1.95 V) and the largest undershoot 131.9 mV (ff, 85 C, high resistors, low capacitors). Every row of every bench is met at the eleven crossings.
+     - The crossings with passives opposed to the transistors, with resistors and capacitors set apart too, are run for the loop, load_step and psrr benches. The case did not fail on the schematic. On the circuit without the output bleed, with the feed-forward and the pull-down (`make crossings` at commit 2f7abb6, schematic), the least phase margin is 61.5 degrees at no load and 67.3 degrees from 0.1 to 5 mA, the least PSRR at 100 kHz and 1 mA 26.4 dB (ff, -40 C, 1.95 V) and the largest undershoot 140.2 mV (ff, 85 C, high resistors, low capacitors). The light-load line steps, one dropout peak and the pull-down's threshold at two cold crossings miss there and are listed in signoff/pending.
      - make crossings (benches/crossings.toml), outside CI
    * - 12
      - The row flag_current is held on rhota_detector. With the detector drawn only inside rhota_core, no bench holds a drawn rhota_detector, so the row fails or is read from the schematic.
@@ -137,3 +137,93 @@ The plan was reviewed before any circuit was built, against the specification an
      - weakens the datasheet
      - The loop bench prints the gain margin, held by a row of 10 dB. PSRR against load and the undershoot from no load go in the datasheet as limits of use.
      - loop bench, row gain_margin; the psrr and load_step benches print PSRR at no load and 0.1 mA and the undershoot from no load, which the datasheet gives as limits of use
+   * - 26
+     - Supply step of 1.6 to 1.95 V in 1 us and back. VOUT moved by +190 and -259 mV at no load and +97 and -122 mV at 0.1 mA (tt, extracted core), and VALID stayed high, because the gate moved inside the detector's window. A 0 to 5 mA step undershot 260 mV at ff_hot, and releasing 5 mA overshot 103 mV.
+     - weakens regulation at light load
+     - A supply feed-forward (rhota_feedforward) pushes or pulls the charge of a supply edge into the gate, outside the loop. A transient pull-down (rhota_pulldown) sinks from VOUT while FB stands above VREF and from the gate while FB stands below it, and neither block draws more than about 100 nA at rest. The rising line step at ff_hot and no load reads 61.8 mV against 60 mV and stands in signoff/pending after three recorded attempts.
+     - load_step bench, rows line_step_rise, line_step_fall, undershoot_no_load and release_overshoot; feedforward and pulldown benches with rows on their gains, thresholds and rest currents
+   * - 27
+     - The 15 uA output bleed, added for a 22.6 us false good at the end of a 100 us ramp at no load at one crossing, raised the quiescent current from 32.5 to 51.2 uA at tt.
+     - costs a third of the quiescent current
+     - The bleed is removed, and the quiescent current at tt is 32.6 uA. Without it one crossing read a false good of 0.83 us, caused by the feed-forward's bias line starting late, which a kick on that line mends (design notes, Start-up at the crossings without the bleed).
+     - quiescent bench, row quiescent_light (35 uA at tt); `make crossings` at commit 2f7abb6, row startup_false_good (0 us at every crossing), outside CI
+   * - 28
+     - The amplifier's offset fell as its drive rose at no load, and the amplifier with the pass device converged slowly at DC with the gate held, which a second DC state could explain.
+     - possible start-up hazard
+     - The cause is a local positive loop through the replica and the adaptive bias, with a gain of 2.02 at tt. The loop through the pass device and the divider is about ten thousand times stronger at the gate, so the regulator keeps one state, and the amplifier was not changed (design notes, Amplifier gain at no load).
+     - dc_states bench, which settles the no-load regulator from the gate at VIN and at VSS, row dc_states (1 mV), also at the crossings
+   * - 29
+     - The trim logic releases its clear straight into its falling-edge flops, so a release inside the recovery window can leave a wrong bit with DONE high.
+     - breaks the test procedure
+     - A clear released through two falling-edge flops, with EN, and a gate-level simulation of the routed netlist. Not built yet, it comes with the power-down mode.
+     - not built yet
+   * - 30
+     - The model row compares at its own fitting points only, and the model has no dropout, slew limit, VALID or enable. Its PSRR reads up to 2.4 dB optimistic at 1 kHz.
+     - weakens the model
+     - Model rows on PSRR, phase margin, load-step peak and DC off the fitting points, and equations for dropout, slew and enable. Not built yet.
+     - not built yet
+   * - 31
+     - The detector's layout places a table of devices in rows and wires them through channels, a small general router, and its channels take 36% of rhota_core.
+     - breaks the layout rule
+     - The detector is redrawn by hand with the drawn macro. Not built yet.
+     - not built yet
+   * - 32
+     - Magic's antenna check finds violations on four nets of the detector, on minimum gates tied to long metal3 tracks.
+     - breaks manufacturability
+     - Short gate-side tracks, jumpers or diodes, and an antenna check in make layout. Not built yet, it comes with the drawn macro.
+     - not built yet
+   * - 33
+     - The pass device's n-tap and substrate rings are strapped in metal on one or two sides only.
+     - latch-up risk when VOUT stands above a falling VIN
+     - Both rings strapped on all four sides. Not built yet, it comes with the drawn macro.
+     - not built yet
+   * - 34
+     - The wide-swing mirror has no dummies, the cascode pairs are separate arrays, and the detector's choke references sit far from their chokes.
+     - adds systematic offset and spread
+     - Dummies, interdigitated cascodes and chokes from one unit array. Not built yet, it comes with the drawn macro.
+     - not built yet
+   * - 35
+     - `make trim` failed in a fresh clone, because nothing built the layout that the trim bench reads, and the README named no commands that set up and run the main job and the tests.
+     - breaks the first use
+     - `make trim` installs the Python packages and builds the layout, the model and the d_cosim library before it runs. The README's Use section opens with `make trim` and `make test`.
+     - `make trim` in a fresh clone with an empty HOME at commit 2f7abb6, which built everything and ended with every trim row met at tt
+   * - 36
+     - After trim the error over 30 mismatch samples is wider than before trim, because the comparator's offset is about half a code.
+     - weakens the main figure
+     - A preamplifier or offset cancellation ahead of the StrongARM. Not built yet.
+     - not built yet
+   * - 37
+     - Documents disagree between README, design notes and review, plot footers name a folder, and the line step, the release overshoot, noise, dropout voltage and the crossings' worst figures are unpublished.
+     - weakens the datasheet
+     - The line steps, the release overshoot and the undershoot from no load are now rows in the datasheet's Light load table, and the plots' footers name the sign-off run that made them. The remaining figures are not built yet.
+     - doc/results.rst, written by doc/plots.py; the rest not built yet
+   * - 38
+     - RHOTA is not a placeable macro: the divider and the comparator are undrawn, nothing joins them with the core, and there is no LEF.
+     - blocks integration
+     - The drawn macro. Not built yet.
+     - not built yet
+   * - 39
+     - The no-load line step is limited by the loop's bandwidth, which leaves about 0.13 V for a 1 us edge however fast the amplifier slews. A gate-to-VIN capacitor would be about 75 pF.
+     - the line-step rows and the bleed's removal fail
+     - An active feed-forward of VIN's slope into the gate, outside the loop, from a 1.5 pF sense MIM on each side and mirrors that rest off.
+     - load_step bench, rows line_step_rise and line_step_fall at no load and 0.1 mA
+   * - 40
+     - After EN falls, READY's only pull-down loses its bias, so VALID floats high over a dead output.
+     - the flag reports good on a dead rail
+     - EN's complement pulls READY and VALID to VSS. Not built yet, it comes with the power-down mode.
+     - not built yet
+   * - 41
+     - EN rising while TEST and RST_N are high restarts the search while VOUT is still rising.
+     - breaks the test procedure
+     - A search is armed only by RST_N held low while EN and TEST are high. Not built yet, it comes with the power-down mode.
+     - not built yet
+   * - 42
+     - The power-down current from ngspice leaves out the trim logic's leakage.
+     - the standby figure reads low
+     - The flow bench prints the routed logic's leakage. Not built yet, it comes with the power-down mode.
+     - not built yet
+   * - 43
+     - The new rows would add about 36 runs, and CI would reach about 40 minutes once every system bench reads the macro's extraction.
+     - breaks the CI time
+     - The line steps at four loads are folded into the load_step deck. Its ngspice CPU at tt on the extracted core, one run on one core, went from 118 and 141 s in two runs at commit abca776 to 167 and 181 s at commit a5b1c78, which also adds the feed-forward and the pull-down, for four line steps where there was one.
+     - CI time in the README

@@ -555,8 +555,13 @@ def new_figure(plt):
     return figure, axes
 
 
+# Names of the runs for the plots' footers, set from --label
+RUN_LABELS = {}
+
+
 def save(plt, figure, run, corner, path):
-    figure.text(0.99, 0.01, f"run {run_name(run)}, {corner}", ha="right", va="bottom", fontsize=7, color="#555555")
+    name = RUN_LABELS.get(run, f"run {run_name(run)}")
+    figure.text(0.99, 0.01, f"{name}, {corner}", ha="right", va="bottom", fontsize=7, color="#555555")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(figure)
@@ -699,6 +704,8 @@ def main(arguments=None):
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--label", help="words that name the run in the tables and plots, such as its command and commit")
     options = parser.parse_args(arguments)
+    if options.label:
+        RUN_LABELS[options.run] = options.label
 
     try:
         # Read the run

@@ -1,6 +1,6 @@
 .. Written by doc/plots.py from build/signoff/rhota and build/signoff/rhota_core. Run the script again rather than edit.
 
-doc/plots.py wrote the tables below from signoff run signoff/rhota.toml at commit db98d28 in build/signoff/rhota (configuration rhota, SIGNOFF PASS, values.csv of 2026-12-22 02:13 UTC). Min and max are taken over the corners tt, ss_cold, ff_hot and over every load, supply and sample that the row names. Typ is the figure at tt, or its range where tt has several loads or supplies.
+doc/plots.py wrote the tables below from the sign-off run at commit 2f7abb6 in build/signoff/rhota (configuration rhota, SIGNOFF OPEN, values.csv of 2026-12-22 17:25 UTC). Min and max are taken over the corners tt, ss_cold, ff_hot and over every load, supply and sample that the row names. Typ is the figure at tt, or its range where tt has several loads or supplies.
 
 Regulation
 ~~~~~~~~~~
@@ -19,7 +19,7 @@ Regulation
      - Bench
    * - Output error after trim, 0.1 to 5 mA
      - -0.11
-     - 0.16 to 0.54
+     - 0.15 to 0.53
      - 0.79
      - -20 to 20
      - mV
@@ -34,93 +34,157 @@ Regulation
      - extracted core
      - trim
    * - Phase margin, 0.1 to 5 mA
-     - 71.61
-     - 71.61 to 80.89
-     - 81.96
+     - 70.83
+     - 70.83 to 79.02
+     - 80.46
      - at least 45
      - deg
      - extracted core
      - loop
    * - Phase margin, no load
-     - 67.72
-     - 67.72
-     - 70.04
+     - 63.94
+     - 63.94
+     - 66.88
      - at least 45
      - deg
      - extracted core
      - loop
    * - Gain margin, no load to 5 mA
-     - 23.19
-     - 23.19 to 24.68
-     - 25.81
+     - 21.86
+     - 21.86 to 25.54
+     - 27.91
      - at least 10
      - dB
      - extracted core
      - loop
    * - Undershoot, 0.1 to 5 mA in 1 us
-     - 75.134
-     - 103.36
-     - 128.93
+     - 82.012
+     - 113.15
+     - 139.25
      - at most 250
      - mV
      - extracted core
      - load_step
    * - PSRR at 100 kHz, 1 mA
-     - 28.479
-     - 29.733
-     - 30.234
+     - 28.365
+     - 29.641
+     - 30.168
      - at least 20
      - dB
      - extracted core
      - psrr
    * - PSRR at 1 kHz, 1 mA
-     - 57.835
-     - 59.829
-     - 59.829
+     - 57.82
+     - 59.797
+     - 59.797
      - at least 50 (stretch)
      - dB
      - extracted core
      - psrr
    * - Quiescent current, no load
      - 
-     - 51.236
+     - 32.64
      - 
      - at most 80
      - uA
      - extracted core
      - quiescent
    * - Start-up peak, 100 us ramp, 1 mA
-     - 1.2119
-     - 1.2119
-     - 1.2142
+     - 1.2082
+     - 1.2082
+     - 1.21
      - at most 1.3
      - V
      - extracted core
      - startup
    * - Start-up time to within 20 mV, 1 mA
-     - 60.63
-     - 65.71
-     - 74.05
+     - 60.81
+     - 65.91
+     - 74.15
      - at most 150
      - us
      - extracted core
      - startup
    * - Output after start-up, no load to 5 mA
      - -0.1
-     - 0.15 to 0.51
-     - 0.74
+     - 0.15 to 0.48
+     - 0.78
      - -20 to 20
      - mV
      - extracted core
      - startup
    * - VOUT peak, VIN ramped to 1.15 V and back
-     - 1.2
-     - 1.2002 to 1.2037
-     - 1.205
+     - 1.2004
+     - 1.2026 to 1.2058
+     - 1.2179
      - at most 1.22
      - V
      - extracted core
      - dropout_ramp
+
+Light load
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 12 9 12 7 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Bench
+   * - VOUT excursion, VIN 1.6 to 1.95 V in 1 us, no load to 5 mA
+     - 10.107
+     - 10.749 to 46.54
+     - 61.465
+     - at most 60
+     - mV
+     - extracted core
+     - load_step
+   * - VOUT excursion, VIN 1.95 to 1.6 V in 1 us, no load to 5 mA
+     - 10.267
+     - 10.627 to 34.998
+     - 49.869
+     - at most 60
+     - mV
+     - extracted core
+     - load_step
+   * - Undershoot, no load to 5 mA in 1 us
+     - 170.19
+     - 201.96
+     - 221
+     - at most 250
+     - mV
+     - extracted core
+     - load_step
+   * - Overshoot, 5 to 0.1 mA in 1 us
+     - 36.39
+     - 41.172
+     - 42.603
+     - at most 60
+     - mV
+     - extracted core
+     - load_step
+   * - Quiescent current, no load, no bleed
+     - 
+     - 32.64
+     - 
+     - at most 35
+     - uA
+     - extracted core
+     - quiescent
+   * - VOUT of the two no-load operating points, apart
+     - 2.9e-05
+     - 2.9e-05
+     - 0.00089
+     - at most 1
+     - mV
+     - extracted core
+     - dc_states
 
 Valid flag
 ~~~~~~~~~~
@@ -170,8 +234,8 @@ Valid flag
      - extracted core
      - dropout_ramp
    * - VALID with the pass gate at VIN
-     - -6.4e-08
-     - 2.3e-08 to 1.5e-07
+     - -1.1e-08
+     - -1.1e-08 to 2.3e-08
      - 3.8e-06
      - at most 0.1
      - of VIN
@@ -186,9 +250,9 @@ Valid flag
      - extracted core
      - startup
    * - VALID delay after VOUT settles, start-up
-     - 12.62
-     - 22.14 to 26.3
-     - 39.34
+     - 8.38
+     - 14.6 to 26.12
+     - 39.26
      - at most 50
      - us
      - extracted core
@@ -282,9 +346,9 @@ Model and trim logic
      - Source
      - Bench
    * - Model against transistors, VOUT at 0.1 to 5 mA
-     - 5e-05
-     - 5e-05
-     - 0.01049
+     - 0.0002
+     - 0.0002
+     - 0.008406
      - at most 3
      - mV
      - model and extracted core
@@ -346,24 +410,24 @@ These figures are printed by the benches named and judged by no row. They lie ou
      - Source
      - Bench
    * - PSRR at 100 kHz, no load
-     - 8.0988
-     - 8.4018
-     - 7.4255
+     - 5.1797
+     - 5.4637
+     - 4.664
      - dB
      - extracted core
      - psrr
    * - PSRR at 100 kHz, 0.1 mA
-     - 16.351
-     - 17.197
-     - 15.044
+     - 15.548
+     - 16.427
+     - 14.171
      - dB
      - extracted core
      - psrr
-   * - Undershoot, no load to 5 mA in 1 us
-     - 224.84
-     - 173.56
-     - 260.03
-     - mV
+   * - VALID good with VOUT over 50 mV off, line steps, no load to 5 mA
+     - 0
+     - 0.1575
+     - 0.7
+     - us
      - extracted core
      - load_step
 
@@ -383,25 +447,25 @@ The output error against 1.200 V at 1 mA, in mV, from the trim bench (extracted 
    * - tt
      - 0.28
      - 0.28
-     - -3.06 to 2.94
-     - -4.08 to 2.23
+     - -4.00 to 2.48
+     - -3.32 to 2.48
    * - ss_cold
      - -0.04
      - -0.04
-     - -3.54 to 2.71
-     - -2.61 to 5.09
+     - -4.88 to 2.25
+     - -3.58 to 3.01
    * - ff_hot
      - 0.50
      - 0.50
-     - -2.71 to 3.11
-     - -3.91 to 2.40
+     - -3.41 to 2.64
+     - -3.09 to 2.64
    * - all corners
      - -0.04 to 0.50
      - -0.04 to 0.50
-     - -3.54 to 3.11
-     - -4.08 to 5.09
+     - -4.88 to 2.64
+     - -3.58 to 3.01
 
-Over the 30 mismatch samples the standard deviation is 1.93 mV before trim and 2.01 mV after trim.
+Over the 30 mismatch samples the standard deviation is 1.95 mV before trim and 1.57 mV after trim.
 
 Area
 ~~~~

@@ -1,6 +1,6 @@
 # RHOTA
 
-RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop and bleeds a 15 uA minimum load, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the code nearest the tester's target, helped by a half-step segment that the divider switches in while TEST is high. A Verilog-A model, fitted from block runs at each corner, carries the records that are too long for the transistors. The user's guide is doc/datasheet.rst.
+RHOTA is a capless low-dropout regulator for SKY130. It delivers a trimmed 1.200 V at up to 5 mA from a 1.6 to 1.95 V supply, from -40 to 85 C, to the analog front end of an image sensor. A folded-cascode error amplifier with an NMOS input pair drives a 5 mm pfet_01v8 pass device, and a Miller capacitor of 14.4 pF from the pass gate to the output sets the dominant pole. The amplifier is biased adaptively by a replica of the pass device, so its bandwidth follows the output pole from no load to full load. A res_high_po divider with 32 graded taps of 4 mV closes the loop, and a regulation-valid detector built from choked inverters with lopsided thresholds watches the pass gate. Beside the core, a supply feed-forward pushes or pulls the charge of a supply edge into the pass gate, and a transient pull-down acts on VOUT and the gate while the output stands away from its level after a load step, so the light-load transients hold without a standing output bleed. In test mode a StrongARM comparator and a successive-approximation search in SystemVerilog find the code nearest the tester's target, helped by a half-step segment that the divider switches in while TEST is high. A Verilog-A model, fitted from block runs at each corner, carries the records that are too long for the transistors. The user's guide is doc/datasheet.rst.
 
 ![rhota_core layout](doc/rhota_core.png)
 
@@ -15,8 +15,10 @@ The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell
        │ │       │ IBDET     GATE                               │ │
        │ │       ▼            ▼                                 │ │
  VDET ─┼─┤ rhota_detector (own cell) ──────────────────────────┼─┼── VALID
-       │ └───────▲──────────────────────────────────────────────┘ │
-       │         │ FB                                             │
+       │ └───────▲───────────────────▲───────────────▲──────────┘ │
+       │         │ FB                │ GATE          │ VOUT, GATE │
+       ├─────────┼─► rhota_feedforward   rhota_pulldown ◄── FB    │
+       │         │   VIN's slope         load steps               │
        │   rhota_divider ◄── VOUT                                 │
        │   graded taps, half step ◄── TRIM[4:0] ◄── rhota_trim ◄── CLK RST_N TEST TRIM_IN[4:0]
        │                                         ▲ CMP            │
@@ -25,72 +27,90 @@ The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell
 
 ## Key features
 
-- Output error after trim of -4.1 to +5.1 mV at 1 mA over three corners and 30 mismatch samples, and within 0.8 mV from 0.1 to 5 mA at the three corners, with the search landing on the code nearest 1.200 V
-- Stable from no load to 5 mA with 100 pF, phase margin of at least 67 degrees and gain margin of at least 23 dB
-- Quiescent current of 51 uA at no load and tt, of which the detector draws 166 nA and the output bleed 15 uA
+- Output error after trim of -3.6 to +3.0 mV at 1 mA over three corners and 30 mismatch samples, and within 0.8 mV from 0.1 to 5 mA at the three corners, with the search landing on the code nearest 1.200 V
+- Stable from no load to 5 mA with 100 pF, phase margin of at least 63.9 degrees and gain margin of at least 21.9 dB
+- Quiescent current of 32.6 uA at no load and tt, with no output bleed, of which the detector draws 166 nA and the feed-forward and the pull-down about 90 nA each
+- A 350 mV supply edge in 1 us moves VOUT by at most 54.7 mV from no load to 5 mA at every corner, except 61.5 mV on the rising edge at ff_hot and no load, and a step from no load to 5 mA undershoots at most 221 mV
 - VALID flags dropout on a falling supply and a loop lost upward, and stays low through power-up until the output has settled
 - Trim range of -64 to +60 mV in 4 mV steps, searched in test mode through the on-chip comparator by synthesisable trim logic that closes timing on sky130_fd_sc_hd
 - Drawn core and detector, DRC clean in the kit's KLayout deck and Magic's rules and matched by LVS
-- Verilog-A model, fitted from block runs at each corner, within 0.011 mV of the transistors
+- Verilog-A model, fitted from block runs at each corner, within 0.0085 mV of the transistors
 
 ## Results
 
-The figures below come from `signoff run signoff/rhota.toml` at commit db98d28 on 2026-12-22, which ended in SIGNOFF PASS, and the cell areas from `signoff run signoff/rhota_core.toml` at the same commit, which also ended in SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The rows marked with mismatch add 10 fixed-seed samples at each corner. doc/datasheet.rst gives the same figures by block, with plots, and doc/results.rst is written from the same run by doc/plots.py.
+The figures below come from `signoff run signoff/rhota.toml` at commit 2f7abb6 on 2026-12-22, which ended in SIGNOFF OPEN with one row open, line_step_rise at ff_hot and no load, listed in signoff/pending. The cell areas come from `signoff run signoff/rhota_core.toml` at the same commit, which ended in SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives) and ff_hot (1.95 V, 85 C, low passives). Min and max are taken over the three corners and every load and supply that the row names. Typ is the figure at tt, or its range where tt has several loads. The rows marked with mismatch add 10 fixed-seed samples at each corner. doc/datasheet.rst gives the same figures by block, with plots, and doc/results.rst is written from the same run by doc/plots.py.
 
-The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider and the comparator as schematics, as the specification keeps them. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. The model row compares the Verilog-A model with the transistor regulator on the extracted core, and the logic rows come from the RTL in Icarus and from the routed layout of the OpenROAD flow.
+The source column says which netlists the bench simulated. "Extracted core" means Magic's extraction of rhota_core, with the divider, the comparator, the feed-forward and the pull-down as schematics. The specification keeps the divider and the comparator schematic, and the feed-forward and the pull-down are not drawn yet. `signoff` prints "met on the schematic" for these rows, because it marks any row whose bench holds a schematic block that way. The netlist that each run used is its cells.spice, and for these benches it holds the extracted rhota_core. "Extracted detector" means rhota_detector's own extraction, and "schematic" a bench of blocks that stay schematic. The model row compares the Verilog-A model with the transistor regulator on the extracted core, and the logic rows come from the RTL in Icarus and from the routed layout of the OpenROAD flow.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
 | Output error after trim, 1 mA | -0.04 mV | 0.28 mV | 0.5 mV | -20 to 20 mV | extracted core |
-| Output error after trim, 1 mA, with mismatch | -4.08 mV |  | 5.09 mV | -20 to 20 mV | extracted core |
+| Output error after trim, 1 mA, with mismatch | -3.58 mV |  | 3.01 mV | -20 to 20 mV | extracted core |
 | Search result against the closest code | 0 codes | 0 codes | 0 codes | at most 1 code | extracted core |
-| Output error before trim, 1 mA, with mismatch | -3.54 mV |  | 3.11 mV | -40 to 40 mV (stretch) | extracted core |
-| Output error after trim, 0.1 to 5 mA | -0.11 mV | 0.16 to 0.54 mV | 0.79 mV | -20 to 20 mV | extracted core |
-| Phase margin, 0.1 to 5 mA | 71.61 deg | 71.61 to 80.89 deg | 81.96 deg | at least 45 deg | extracted core |
-| Phase margin, no load | 67.72 deg | 67.72 deg | 70.04 deg | at least 45 deg | extracted core |
-| Gain margin, no load to 5 mA | 23.19 dB | 23.19 to 24.68 dB | 25.81 dB | at least 10 dB | extracted core |
-| Undershoot, 0.1 to 5 mA in 1 us | 75.134 mV | 103.36 mV | 128.93 mV | at most 250 mV | extracted core |
-| Supply rejection at 100 kHz, 1 mA | 28.479 dB | 29.733 dB | 30.234 dB | at least 20 dB | extracted core |
-| Supply rejection at 1 kHz, 1 mA | 57.835 dB | 59.829 dB | 59.829 dB | at least 50 dB (stretch) | extracted core |
-| Start-up peak, 100 us ramp, 1 mA | 1.2119 V | 1.2119 V | 1.2142 V | at most 1.3 V | extracted core |
-| Start-up time to within 20 mV, 1 mA | 60.63 us | 65.71 us | 74.05 us | at most 150 us | extracted core |
-| Output after start-up, no load to 5 mA | -0.1 mV | 0.15 to 0.51 mV | 0.74 mV | -20 to 20 mV | extracted core |
+| Output error before trim, 1 mA, with mismatch | -4.88 mV |  | 2.64 mV | -40 to 40 mV (stretch) | extracted core |
+| Output error after trim, 0.1 to 5 mA | -0.11 mV | 0.15 to 0.53 mV | 0.79 mV | -20 to 20 mV | extracted core |
+| Phase margin, 0.1 to 5 mA | 70.83 deg | 70.83 to 79.02 deg | 80.46 deg | at least 45 deg | extracted core |
+| Phase margin, no load | 63.94 deg | 63.94 deg | 66.88 deg | at least 45 deg | extracted core |
+| Gain margin, no load to 5 mA | 21.86 dB | 21.86 to 25.54 dB | 27.91 dB | at least 10 dB | extracted core |
+| Undershoot, 0.1 to 5 mA in 1 us | 82.01 mV | 113.15 mV | 139.25 mV | at most 250 mV | extracted core |
+| Supply rejection at 100 kHz, 1 mA | 28.36 dB | 29.64 dB | 30.17 dB | at least 20 dB | extracted core |
+| Supply rejection at 1 kHz, 1 mA | 57.82 dB | 59.80 dB | 59.80 dB | at least 50 dB (stretch) | extracted core |
+| Quiescent current, no load, tt |  | 32.64 uA |  | at most 80 uA, and 35 uA (project) | extracted core |
+| VOUT excursion, VIN 1.6 to 1.95 V in 1 us, no load to 5 mA | 10.11 mV | 10.75 to 46.54 mV | 61.47 mV | at most 60 mV (project), open | extracted core |
+| VOUT excursion, VIN 1.95 to 1.6 V in 1 us, no load to 5 mA | 10.27 mV | 10.63 to 35.00 mV | 49.87 mV | at most 60 mV (project) | extracted core |
+| Undershoot, no load to 5 mA in 1 us | 170.19 mV | 201.96 mV | 221.00 mV | at most 250 mV (project) | extracted core |
+| Overshoot, 5 to 0.1 mA in 1 us | 36.39 mV | 41.17 mV | 42.60 mV | at most 60 mV (project) | extracted core |
+| VOUT of the two no-load operating points, apart | 0.00003 mV | 0.00003 mV | 0.00089 mV | at most 1 mV (project) | extracted core |
+| Start-up peak, 100 us ramp, 1 mA | 1.2082 V | 1.2082 V | 1.2100 V | at most 1.3 V | extracted core |
+| Start-up time to within 20 mV, 1 mA | 60.81 us | 65.91 us | 74.15 us | at most 150 us | extracted core |
+| Output after start-up, no load to 5 mA | -0.10 mV | 0.15 to 0.48 mV | 0.78 mV | -20 to 20 mV | extracted core |
 | VALID good while VOUT is off by over 20 mV, start-up | 0 us | 0 us | 0 us | at most 0 us | extracted core |
-| VALID delay after VOUT settles, start-up | 12.62 us | 22.14 to 26.3 us | 39.34 us | at most 50 us | extracted core |
+| VALID delay after VOUT settles, start-up | 8.38 us | 14.6 to 26.12 us | 39.26 us | at most 50 us | extracted core |
 | VALID in regulation, 1.6 and 1.95 V, 0.1 to 5 mA | 0.99999 of VIN | 1 of VIN | 1 of VIN | at least 0.9 of VIN | extracted core |
 | VALID in dropout at 1.15 V | 5.5e-09 of VIN | 3.1e-08 of VIN | 5.4e-06 of VIN | at most 0.1 of VIN | extracted core |
 | VALID at the end of a supply ramp down to 1.15 V | 5.4e-09 of VIN | 3.1e-08 of VIN | 5.4e-06 of VIN | at most 0.1 of VIN | extracted core |
-| VOUT peak on that ramp, down and back | 1.2000 V | 1.2002 to 1.2037 V | 1.205 V | at most 1.22 V | extracted core |
-| VALID with the gate saturated at VIN | -6.4e-08 of VIN | 2.3e-08 to 1.5e-07 of VIN | 3.8e-06 of VIN | at most 0.1 of VIN | extracted core |
+| VOUT peak on that ramp, down and back | 1.2004 V | 1.2026 to 1.2058 V | 1.2179 V | at most 1.22 V | extracted core |
+| VALID with the gate saturated at VIN | -1.1e-08 of VIN | -1.1e-08 to 2.3e-08 of VIN | 3.8e-06 of VIN | at most 0.1 of VIN | extracted core |
 | Detector current, input at mid-rail | 159.32 nA | 166.29 nA | 190.7 nA | at most 400 nA | extracted detector |
 | VALID edges on a 10 ms gate ramp, 1.15 to 1.95 V | 4 edges | 4 edges | 4 edges | exactly 4 edges | extracted detector |
 | The same with mismatch | 4 edges |  | 4 edges | exactly 4 edges | extracted detector |
-| Quiescent current, no load, tt |  | 51.236 uA |  | at most 80 uA | extracted core |
+| Feed-forward charge gain, rising and falling 1 us edges | 14.85 pF | 15.98 and 18.10 pF | 18.32 pF | 12 to 24 pF (project) | schematic |
+| Feed-forward supply current at rest | 89.97 nA | 89.97 nA | 99.42 nA | at most 150 nA (project) | schematic |
+| Pull-down threshold on VOUT, FB above VREF | 7.29 mV | 8.82 mV | 9.00 mV | 6 to 50 mV (project) | schematic |
+| Pull-down threshold on the gate, FB below VREF | 24.20 mV | 28.36 mV | 65.19 mV | at least 6 mV (project) | schematic |
+| Pull-down supply current at rest | 87.36 nA | 87.36 nA | 96.55 nA | at most 150 nA (project) | schematic |
 | Comparator kick on VTARGET, 1 kohm | 0.567 mV | 0.649 mV | 0.725 mV | at most 1 mV | schematic |
 | Wrong comparator decisions, 1 to 3 mV apart | 0 decisions | 0 decisions | 0 decisions | at most 0 decisions | schematic |
 | Smallest trim step, VOUT driven | 3.9825 mV | 3.9934 mV | 3.9934 mV | at least 3.5 mV | schematic |
 | Largest trim step, VOUT driven | 3.9978 mV | 4.0045 mV | 4.0187 mV | at most 4.5 mV | schematic |
-| Model against transistors, VOUT at 0.1, 1 and 5 mA | 5e-05 mV | 5e-05 mV | 0.01049 mV | at most 3 mV | model and extracted core |
+| Model against transistors, VOUT at 0.1, 1 and 5 mA | 0.0002 mV | 0.0002 mV | 0.0084 mV | at most 3 mV | model and extracted core |
 | Failed cases of the trim logic's testbench |  | 0 cases |  | at most 0 cases | RTL in Icarus |
 | Outputs unknown after reset, Icarus |  | 0 outputs |  | at most 0 outputs | RTL in Icarus |
 | Routing, DRC and antenna violations of the trim logic |  | 0 violations |  | at most 0 violations | routed layout |
 | Setup slack, slow and fast, 5% derate |  | 26.805 ns |  | at least 0 ns | routed layout |
 | Hold slack, slow and fast, 5% derate |  | 0.2682 ns |  | at least 0 ns | routed layout |
 
-`signoff run signoff/rhota_core.toml` ends in SIGNOFF PASS. Both drawn cells are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS. rhota_core covers 64,403 um2, of which rhota_detector takes 27,571 um2. The faults check of rhota.toml plants four faults and catches each: the replica drawn ten times too wide in the layout fails the phase margin, the comparator's filter capacitor with its pins out of order fails the kick, the inversion of trim bit 4 put on the bit 3 level of the tap tree fails trim_code (and moves the model's ratio at each code), and a trim logic whose TEST hold acts only on a clock edge fails the logic bench.
+At light load the psrr bench gives 5.2, 5.5 and 4.7 dB at 100 kHz at no load and 15.5, 16.4 and 14.2 dB at 0.1 mA (tt, ss_cold, ff_hot, extracted core, same run), which the datasheet gives as limits of use.
 
-The amplifier's headroom is checked on the schematic by `make headroom`, since an extracted netlist does not name the devices. The least vds - vdsat at 5 mA and 1.6 V is 70.9 mV, at ss_cold (commit 2c2f22c). `make crossings` runs the short benches outside CI at eleven crossings of process, supply, temperature and passives. At commit 120266e every row was met there on the schematic, and doc/design_review.rst gives the worst figures.
+`signoff run signoff/rhota_core.toml` ends in SIGNOFF PASS. Both drawn cells are DRC clean in the kit's KLayout deck and in Magic's rules and match their schematics in LVS. rhota_core covers 64,403 um2, of which rhota_detector takes 27,571 um2. The faults check of rhota.toml plants six faults and catches each: the replica drawn ten times too wide in the layout fails the phase margin, the comparator's filter capacitor with its pins out of order fails the kick, the inversion of trim bit 4 put on the bit 3 level of the tap tree fails trim_code (and moves the model's ratio at each code), a trim logic whose TEST hold acts only on a clock edge fails the logic bench, the feed-forward's two sense copies with their drains exchanged fail its rising gain, and a pull-down mirror unit with its drain on the diode node fails the pull-down's threshold.
+
+The amplifier's headroom is checked on the schematic by `make headroom`, since an extracted netlist does not name the devices. The least vds - vdsat at 5 mA and 1.6 V is 70.9 mV, at ss_cold (commit 2c2f22c). `make crossings` runs the short benches outside CI at eleven crossings of process, supply, temperature and passives, on the schematic. At commit 2f7abb6 it reads no start-up false good at any crossing without the output bleed. It misses the line steps at no load and 0.1 mA (up to 65.0 mV rising and 106.2 mV falling), one dropout peak (1.2230 V at sf, -40 C, 1.6 V) and the pull-down's threshold at two cold crossings (4.75 mV), which stand in signoff/pending. doc/design_review.rst gives the worst figures.
 
 ## Use
 
-You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and Python 3 on the machine. The commands below install the Python packages they import (numpy, scipy, pytest and matplotlib).
+Two commands set up a fresh machine and run RHOTA, and both work with an empty HOME. Each first checks for the tools below and installs the Python packages that the measurements import (numpy, scipy, pytest and matplotlib).
+
+| Command | What it does and prints |
+|---|---|
+| `make trim` | The main job. Draws the layout, compiles the model and the trim logic for d_cosim, and runs the trim search at tt on the extracted core with its 10 mismatch samples. It prints the bench's figures for each run (the code found, the error before and after trim) and one line for each trim row, met or missed, with its worst figure. |
+| `make test` | The tests. The same set-up, then the d_cosim smoke run, the measurement tests and `signoff run` on every configuration in signoff/. Each sign-off ends in its verdict line, and the command ends by printing signoff/pending. `.ci/run` calls it. |
+
+You need the `signoff` command, which is installed on machines of this kind and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and Python 3 on the machine.
 
 | Command | What it does |
 |---|---|
-| `make test` | draws the layout, compiles the model, runs the logic smoke run and the measurement tests and `signoff run` on every configuration in signoff/, then prints signoff/pending; `.ci/run` calls it |
 | `make layout` | draws rhota_core and rhota_detector into build/layout with Magic |
 | `make model` | compiles model/rhota.va with OpenVAF into build/model |
-| `make trim` | builds the trim logic for d_cosim and runs the trim search at typical, with its mismatch samples |
 | `make logic` | runs the trim logic's testbench and reset test in Icarus |
 | `make flow` | takes the trim logic through the OpenROAD flow on sky130_fd_sc_hd and prints violations and slack |
 | `make model-sweeps` | records the trim transfer over temperature and the PSRR against load through the model |
@@ -99,8 +119,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 19.0 minutes (1142 s) at commit af41700 and 22.3 minutes (1340 s) at commit 58bdc17, after changes to comments and documents only. Both ended with the two configurations in SIGNOFF PASS, and their figures equal those of the run at db98d28 above. In the second run the sign-off of rhota.toml took 1036 s for its rows, most of which goes to the 33 trim searches on the extracted core, and 253 s for the four planted faults.
-
+{CI_TIME}
 
 ## Ports
 
