@@ -119,7 +119,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-{CI_TIME}
+`.ci/run` took 1640 s (27.3 minutes) on 8 cores in the CI run of commit 81681aa, before the feed-forward's start-up kick.
 
 ## Ports
 
