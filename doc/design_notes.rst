@@ -333,4 +333,8 @@ Removing the pull-down left the false good in place (0.99 us), while an ideal ki
 Crossing misses without the bleed
 ---------------------------------
 
-`make crossings` at commit 2f7abb6 (schematic) misses four rows that the sign-off corners meet. The line steps at no load and 0.1 mA reach 65.0 mV on the rising edge at ff, 85 C, 1.95 V with high passives and 106.2 mV on the falling edge at fs, 85 C, 1.95 V and 0.1 mA, with seven falling runs over 60 mV, all at no load or 0.1 mA and most at the hot crossings. The VOUT peak on the dropout ramp is 1.2230 V at sf, -40 C, 1.6 V and 0.1 mA, against 1.22 V, while the circuit with the bleed met it at every crossing. The output pull-down's threshold is 4.75 mV at fs, -40 C, 1.6 V and 5.59 mV at ff, -40 C, 1.95 V, against the project's 6 mV. No attempt at these has been recorded yet, and all four stand in signoff/pending.
+`make crossings` at commit 2f7abb6 (schematic) misses four rows that the sign-off corners meet. The line steps at no load and 0.1 mA reach 65.0 mV on the rising edge at ff, 85 C, 1.95 V with high passives and 106.2 mV on the falling edge at fs, 85 C, 1.95 V and 0.1 mA, with seven falling runs over 60 mV, all at no load or 0.1 mA and most at the hot crossings. The VOUT peak on the dropout ramp is 1.2230 V at sf, -40 C, 1.6 V and 0.1 mA, against 1.22 V, while the circuit with the bleed met it at every crossing. The output pull-down's threshold is 4.75 mV at fs, -40 C, 1.6 V and 5.59 mV at ff, -40 C, 1.95 V, against the project's 6 mV. No repair has been attempted yet, and all four stand in signoff/pending. The causes of the first two were found in copies of the decks at those crossings (schematic, commit 2f7abb6).
+
+The dropout peak comes 54 us into the ramp back up, with VIN at 1.231 V and the gate at 0.19 V. Both comparators in rhota_pulldown lose their headroom on a low supply at sf, -40 C, because the PMOS diodes on the FB side need about 1.05 V and their drains fall onto the tails. Below a VIN of 1.45 V the gate pull-down XMLO then draws its full 3.2 to 3.5 uA from GATE, and below 1.50 V the output pull-down sinks up to 474 uA from VOUT, whatever FB reads. Coming out of dropout the amplifier's 3.49 uA into the gate is left with 0.34 uA, so the gate rises late and VOUT follows VIN. Without XMLO the peak is 1.2013 V, and without the block 1.2037 V. The feed-forward drives less than 1 nA into GATE on this ramp, and a 15 uA bleed restored as an ideal resistor moves the peak by 0.09 mV. The pull-down's comparators need a diode with less gate drop, or must be held off below a VIN of about 1.5 V.
+
+The falling line step at fs, 85 C, 1.95 V and 0.1 mA is a rebound at 0.64 us into the edge, after a dip of 95.5 mV. The rising edge 24 us earlier leaves the feed-forward's falling loop away from rest (FALL 20 mV high, FALL_DRIVE at 0.04 V against 0.91 V), so the pull side stays off for the first 0.43 us, and the dip is what the amplifier alone leaves (95.6 mV without the feed-forward). The loop then catches up with a burst of 23.8 uA from GATE, against 6.8 uA for the rest of the edge, while XMLO draws 17.4 uA on the dip, and VOUT swings up by about 200 mV in 0.19 us. Without XMLO the rebound is 45 mV and with half the pull mirror 53 mV, but the dip stays near 95 mV, and a falling edge that starts from rest at 1.95 V leaves 42.6 mV. The crossing ss, 85 C, 1.6 V shows the same sequence (a dip of 91.2 mV and a rebound of 87.9 mV). The falling loop must return to rest within a few microseconds after a rising edge, with a stronger clamp on FALL than XMF1, before the pull gain or XMLO is changed.
