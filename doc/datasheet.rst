@@ -212,7 +212,7 @@ Supply steps. A supply edge of 1.6 to 1.95 V in 1 us, or back, moves VOUT by at 
 
 PSRR at light load. At no load the output pole and the crossover both fall, and the rejection at 100 kHz falls with them. The Light load table gives it at no load and at 0.1 mA at each corner. If your load spends time below 0.1 mA, supply ripple near 100 kHz will reach VOUT with little attenuation. The PSRR against load through the model is under Model.
 
-Recovery from dropout. At the crossing of sf, -40 C and 1.6 V the output peaks at 1.223 V at 0.1 mA as VIN ramps back up out of dropout, against 1.220 V at the sign-off corners (`make crossings` at commit 2f7abb6, schematic), because the pull-down's comparators lose their headroom below a VIN of about 1.5 V there.
+Recovery from dropout. At the crossing of sf, -40 C and 1.6 V the output peaks at 1.223 V at 0.1 mA as VIN ramps back up out of dropout, above the project's 1.22 V, while the sign-off corners stay at or below 1.218 V (`make crossings` at commit 2f7abb6, schematic), because the pull-down's comparators lose their headroom below a VIN of about 1.5 V there.
 
 Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings`, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
 
