@@ -119,7 +119,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 23.2 minutes (1392 s) at commit d1dc848. It ended with rhota.toml in SIGNOFF OPEN, whose one open row is line_step_rise in signoff/pending, and rhota_core.toml in SIGNOFF PASS, and its figures equal those of the sign-off run at 2f7abb6 above. The sign-off of rhota.toml took 970 s for its rows and 376 s for the six planted faults. The commits after d1dc848 change documents only.
+On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 23.2 minutes (1392 s) at commit d1dc848. It ended with rhota.toml in SIGNOFF OPEN, whose one open row is line_step_rise in signoff/pending, and rhota_core.toml in SIGNOFF PASS, and its figures equal those of the sign-off run at 2f7abb6 above. The sign-off of rhota.toml took 970 s for its rows and 376 s for the six planted faults. The commits after d1dc848 change documents and the wording of two crossing rows in signoff/pending only.
 
 ## Ports
 
