@@ -208,13 +208,13 @@ Limits of use
 
 The rows above hold from 0.1 to 5 mA where they name a load range, and the rows of the Light load group hold from no load to 5 mA. The divider draws 20 uA from VOUT in every state, so the pass device never runs below that even when your load is zero.
 
-Supply steps. A supply edge of 1.6 to 1.95 V in 1 us, or back, moves VOUT by at most 49.9 mV falling and 54.7 mV rising at every corner and load, with one exception: at ff_hot and no load the rising edge moves it by 61.5 mV, above the project's 60 mV. The figures for each corner are in the Light load table. At the crossings outside the sign-off corners the line steps at no load and 0.1 mA reach 65.0 mV rising and 106.2 mV falling (`make crossings`, schematic), so keep supply edges on VIN slower than 1 us or keep a load of at least 1 mA where your front end cannot take that.
+Supply steps. A supply edge of 1.6 to 1.95 V in 1 us, or back, moves VOUT by at most 49.9 mV falling and 54.7 mV rising at every corner and load, with one exception: at ff_hot and no load the rising edge moves it by 61.5 mV, above the project's 60 mV (sign-off run at commit 2f7abb6, extracted core). The figures for each corner are in the Light load table. At the crossings outside the sign-off corners the line steps at no load and 0.1 mA reach 65.0 mV rising and 106.2 mV falling (`make crossings`, schematic), so keep supply edges on VIN slower than 1 us or keep a load of at least 1 mA where your front end cannot take that.
 
 PSRR at light load. At no load the output pole and the crossover both fall, and the rejection at 100 kHz falls with them. The Light load table gives it at no load and at 0.1 mA at each corner. If your load spends time below 0.1 mA, supply ripple near 100 kHz will reach VOUT with little attenuation. The PSRR against load through the model is under Model.
 
 Recovery from dropout. At the crossing of sf, -40 C and 1.6 V the output peaks at 1.223 V at 0.1 mA as VIN ramps back up out of dropout, above the project's 1.22 V, while the sign-off corners stay at or below 1.218 V (`make crossings` at commit 2f7abb6, schematic), because the pull-down's comparators lose their headroom below a VIN of about 1.5 V there.
 
-Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings`, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
+Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings` at commit 2f7abb6, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
 
 Layout
 ------
