@@ -295,7 +295,7 @@ rhota_pulldown compares FB with VREF in two small comparators biased from the IB
 * That MIM then held the gate drive on after VOUT turned, and VOUT rebounded by 212 mV at tt after the step from no load. A lighter drive node and a switch that clears it once a rising VOUT lifts the tail remove the rebound.
 * The replica with GATE at VSS drew 85 to 99 uA and fired the overshoot comparator 100 mV below VREF at ss_cold. A series PMOS with its gate at VSS caps it near 15 to 38 uA, at a cost of 3 to 5 mV of overshoot.
 
-The block draws 87 to 97 nA at rest (pulldown bench), and its replica adds a current that grows with the load, about 4 uA at 5 mA and 15 to 38 uA with the gate at VSS. Ten mismatch samples of the pulldown bench at each corner, outside CI, put the overshoot threshold at 5.1 to 14.7 mV at FB. The gate pull-down's DC threshold is 65 mV at ff_hot, where only its transient path acts. Rows pulldown_threshold_mismatch, pulldown_gate_threshold_mismatch and feedforward_rest_mismatch now hold these figures with 10 samples at each corner in CI. The first misses: 2 of 30 samples put the overshoot threshold under the project's 6 mV, the lowest at 5.04 mV at ss_cold, because the pair's offset (sigma 1.9 to 2.5 mV at FB) eats most of the margin that the 5 to 4 ratio gives. It stands in signoff/pending with no attempt recorded yet. The gate threshold is at least 20.3 mV and the feed-forward's rest current at most 105.5 nA over the same samples (signoff sim of both benches with mismatch, schematic, before the CI run named in the README).
+The block draws 87 to 97 nA at rest (pulldown bench), and its replica adds a current that grows with the load, about 4 uA at 5 mA and 15 to 38 uA with the gate at VSS. Ten mismatch samples of the pulldown bench at each corner, outside CI, put the overshoot threshold at 5.1 to 14.7 mV at FB. The gate pull-down's DC threshold is 65 mV at ff_hot, where only its transient path acts. Rows pulldown_threshold_mismatch, pulldown_gate_threshold_mismatch and feedforward_rest_mismatch now hold these figures with 10 samples at each corner in CI. The first misses: 2 of 30 samples put the overshoot threshold under the project's 6 mV, the lowest at 5.04 mV at ss_cold, because the pair's offset (sigma 1.9 to 2.5 mV at FB) eats most of the margin that the 5 to 4 ratio gives. It stands in signoff/pending with no attempt recorded yet. The gate threshold is at least 20.3 mV and the feed-forward's rest current at most 105.5 nA over the same samples (CI run at commit 7c25b69, schematic).
 
 Line step at ff_hot and no load
 -------------------------------

@@ -78,6 +78,9 @@ The source column says which netlists the bench simulated. "Extracted core" mean
 | Feed-forward supply current at rest | 89.97 nA | 89.97 nA | 99.42 nA | at most 150 nA (project) | schematic |
 | Pull-down threshold on VOUT, FB above VREF | 7.29 mV | 8.82 mV | 9.00 mV | 6 to 50 mV (project) | schematic |
 | Pull-down threshold on the gate, FB below VREF | 24.20 mV | 28.36 mV | 65.19 mV | at least 6 mV (project) | schematic |
+| Pull-down threshold on VOUT, with mismatch | 5.04 mV |  | 13.17 mV | 6 to 50 mV (project), open | schematic, CI run at 7c25b69 |
+| Pull-down threshold on the gate, with mismatch | 20.26 mV |  | 160.9 mV | at least 6 mV (project) | schematic, CI run at 7c25b69 |
+| Feed-forward supply current at rest, with mismatch | 78.58 nA |  | 105.45 nA | at most 150 nA (project) | schematic, CI run at 7c25b69 |
 | Pull-down supply current at rest | 87.36 nA | 87.36 nA | 96.55 nA | at most 150 nA (project) | schematic |
 | Comparator kick on VTARGET, 1 kohm | 0.567 mV | 0.649 mV | 0.725 mV | at most 1 mV | schematic |
 | Wrong comparator decisions, 1 to 3 mV apart | 0 decisions | 0 decisions | 0 decisions | at most 0 decisions | schematic |
@@ -119,7 +122,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 23.2 minutes (1392 s) at commit d1dc848. It ended with rhota.toml in SIGNOFF OPEN, whose one open row is line_step_rise in signoff/pending, and rhota_core.toml in SIGNOFF PASS, and its figures equal those of the sign-off run at 2f7abb6 above. The sign-off of rhota.toml took 970 s for its rows and 376 s for the six planted faults. The commits after d1dc848 change documents and the wording of two crossing rows in signoff/pending only.
+On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 29.0 minutes (1738 s) at commit 7c25b69. It ended with rhota.toml in SIGNOFF OPEN, whose two open rows (line_step_rise and pulldown_threshold_mismatch) are listed in signoff/pending, and rhota_core.toml in SIGNOFF PASS. Its figures equal those of the sign-off run at 2f7abb6 above, and it adds the three mismatch rows of the feed-forward and the pull-down, which the table gives from this CI run. The sign-off of rhota.toml took 1343 s for its rows and 351 s for the six planted faults. An earlier CI run at d1dc848, without those rows, took 23.2 minutes (1392 s). The commits after 7c25b69 change documents only.
 
 ## Ports
 
