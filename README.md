@@ -122,7 +122,7 @@ You need the `signoff` command, which is installed on machines of this kind and 
 | `make crossings` | runs the short benches at the crossings outside the sign-off corners |
 | `make picture` | draws doc/rhota_core.png from the built layout |
 
-On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 29.0 minutes (1738 s) at commit 7c25b69. It ended with rhota.toml in SIGNOFF OPEN, whose two open rows (line_step_rise and pulldown_threshold_mismatch) are listed in signoff/pending, and rhota_core.toml in SIGNOFF PASS. Its figures equal those of the sign-off run at 2f7abb6 above, and it adds the three mismatch rows of the feed-forward and the pull-down, which the table gives from this CI run. The sign-off of rhota.toml took 1343 s for its rows and 351 s for the six planted faults. An earlier CI run at d1dc848, without those rows, took 23.2 minutes (1392 s). The commits after 7c25b69 change documents only.
+On a machine with 8 cores, `.ci/run` in a fresh clone beside a copy of the shared documents, with CI=true and an empty HOME, took 29.0 minutes (1738 s) at commit 7c25b69. It ended with rhota.toml in SIGNOFF OPEN, whose two open rows (line_step_rise and pulldown_threshold_mismatch) are listed in signoff/pending, and rhota_core.toml in SIGNOFF PASS. Its figures equal those of the sign-off run at 2f7abb6 above, and it adds the three mismatch rows of the feed-forward and the pull-down, which the table gives from this CI run. The sign-off of rhota.toml took 1343 s for its rows and 351 s for the six planted faults. An earlier CI run at d1dc848, without those rows, took 23.2 minutes (1392 s). The commits after 7c25b69 change documents and the wording of one row's reason in signoff/pending only.
 
 ## Ports
 
