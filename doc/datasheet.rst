@@ -128,14 +128,14 @@ RHOTA has no enable. It starts by itself as VIN rises, with TEST low, CLK stoppe
 
    Start-up at 1 mA and tt. VALID stays low until VOUT has settled.
 
-Faster supply ramps were not simulated (see Limits of use).
+Faster and slower supply ramps fail parts of this behaviour (see Limits of use).
 
 Valid flag
 ----------
 
 VALID reads high while the pass gate sits between the detector's two thresholds, which is the case whenever the loop regulates, from no load to 5 mA and from 1.6 to 1.95 V. It reads low when the gate saturates at either rail. The gate falls to VSS in dropout, when VIN is too low to hold 1.200 V at the load current, and rises to VIN when the output is pulled up from outside and the loop is lost upward.
 
-During power-up a ready stage holds VALID low until the detector's own bias lines are up, so that VALID never reads high while VOUT is still away from 1.200 V. VALID then rises a short delay after VOUT has settled. The start-up bench measures the time for which VALID reads high while VOUT is more than 20 mV from 1.200 V (once VIN is above 0.6 V), and the delay from VOUT settled to VALID high, at no load, 1 mA and 5 mA. Both are in the Valid flag table. The bench reads VALID as high above VIN/2. Before the ready stage takes hold, VALID rises part of the way to that level (the start-up plot shows it at tt), so read VALID with an input that switches near VIN/2.
+On the start-up bench's 100 us ramps a ready stage holds VALID low until the detector's own bias lines are up, so that VALID does not read high while VOUT is still away from 1.200 V. VALID then rises a short delay after VOUT has settled. The start-up bench measures the time for which VALID reads high while VOUT is more than 20 mV from 1.200 V (once VIN is above 0.6 V), and the delay from VOUT settled to VALID high, at no load, 1 mA and 5 mA. Both are in the Valid flag table. The bench reads VALID as high above VIN/2. Before the ready stage takes hold, VALID rises part of the way to that level (the start-up plot shows it at tt), so read VALID with an input that switches near VIN/2. On slower or faster ramps, or when VREF and IBIAS arrive after VIN, this fails: VALID can read high briefly, or rest near mid-rail, while VIN is still below its range. Qualify VALID with a supply monitor of your own during power-up.
 
 In dropout the dropout_ramp bench ramps VIN from its corner value down to 1.15 V in 300 us, holds it for 100 us and ramps it back, at 0.1 and 5 mA. VALID is low at the end of the hold at every corner, and VOUT never rises above 1.22 V on the way down or back. The delay from the start of dropout to VALID falling was not measured, only the state at the end of the hold. The flag bench also holds VIN at 1.15 V from the operating point on and finds VALID low.
 
@@ -214,7 +214,7 @@ PSRR at light load. At no load the output pole and the crossover both fall, and 
 
 Recovery from dropout. At the crossing of sf, -40 C and 1.6 V the output peaks at 1.223 V at 0.1 mA as VIN ramps back up out of dropout, above the project's 1.22 V, while the sign-off corners stay at or below 1.218 V (`make crossings` at commit 2f7abb6, schematic), because the pull-down's comparators lose their headroom below a VIN of about 1.5 V there.
 
-Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings` at commit 2f7abb6, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp at no load was not simulated and can let VOUT rise above 1.220 V with VALID high while VIN is still rising.
+Supply ramps. Start-up was shown on 100 us ramps only, at the three corners and at eleven crossings of process, supply, temperature and passives (`make crossings` at commit 2f7abb6, schematic), with VREF and IBIAS rising over the first 60 us. A faster ramp can take VOUT above 1.220 V, at 5 mA as well as at no load, with VALID high while VIN is still rising. A slower ramp also fails the power-up behaviour of VALID described under Valid flag.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut. Cases 12 to 25 came from a third reading, of the plan for the drawn core, the model and the logic, and of the first cut measured by simulation. Cases 12 to 16 are faults of that plan and cases 17 to 25 faults of the first cut. Cases 26 to 43 came from a fourth reading, of the signed-off design and of the plan for light load, power-down and the drawn macro. Cases 26 to 38 are faults of the signed-off design and cases 39 to 43 faults of that plan. A case marked not built yet waits for the power-down mode, the drawn macro, or later work on the model, the comparator and the datasheet.
+The plan was reviewed before any circuit was built, against the specification and its limits, by readers who had no part in it. Each fault below was shown with a failing case, and the plan was changed to remove it. The last column names the bench or row that now covers the case. Cases 8 to 11 came from a second reading of the plan and were checked against the first cut. Cases 12 to 25 came from a third reading, of the plan for the drawn core, the model and the logic, and of the first cut measured by simulation. Cases 12 to 16 are faults of that plan and cases 17 to 25 faults of the first cut. Cases 26 to 43 came from a fourth reading, of the signed-off design and of the plan for light load, power-down and the drawn macro. Cases 26 to 38 are faults of the signed-off design and cases 39 to 43 faults of that plan. Case 44 came from start-up runs on supply ramps other than the start-up bench's. A case marked not built yet waits for the power-down mode, the drawn macro, or later work on the model, the comparator and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The plan was reviewed before any circuit was built, against the specification an
      - breaks the CI time
      - The line steps at four loads are folded into the load_step deck. Its ngspice CPU at tt on the extracted core, one run on one core, went from 118 and 141 s in two runs at commit abca776 to 167 and 181 s at commit a5b1c78, which also adds the feed-forward and the pull-down, for four line steps where there was one.
      - CI time in the README
+   * - 44
+     - On supply ramps other than 100 us, VALID can read high briefly, or rest near mid-rail, while VIN is below its range.
+     - weakens the flag
+     - A limit of use in the datasheet. A ready stage qualified by the supply is not built yet.
+     - datasheet, Valid flag

@@ -64,7 +64,7 @@ CHARACTERISTICS = (
         ("flag_lost_upward", "VALID with the pass gate at VIN"),
         ("startup_false_good", "VALID good with VOUT off by over 20 mV, start-up"),
         ("startup_valid_delay", "VALID delay after VOUT settles, start-up"),
-        ("flag_current", "Detector current, input at mid-rail"),
+        ("flag_current", "Detector current, input at mid-rail, IBDET 50 nA from the bench"),
         ("flag_edges", "VALID edges on a 10 ms gate ramp"),
         ("flag_edges_mismatch", "VALID edges on that ramp, mismatch"),
     )),

@@ -257,7 +257,7 @@ Valid flag
      - us
      - extracted core
      - startup
-   * - Detector current, input at mid-rail
+   * - Detector current, input at mid-rail, IBDET 50 nA from the bench
      - 159.32
      - 166.29
      - 190.7

@@ -29,9 +29,9 @@ The drawn core, rhota_core, is 256.5 x 251.1 um. The detector is drawn as a cell
 
 - Output error after trim of -3.6 to +3.0 mV at 1 mA over three corners and 30 mismatch samples, and within 0.8 mV from 0.1 to 5 mA at the three corners, with the search landing on the code nearest 1.200 V
 - Stable from no load to 5 mA with 100 pF, phase margin of at least 63.9 degrees and gain margin of at least 21.9 dB
-- Quiescent current of 32.6 uA at no load and tt, with no output bleed, of which the detector draws 166 nA and the feed-forward and the pull-down about 90 nA each
+- Quiescent current of 32.6 uA at no load and tt, with no output bleed, of which the detector draws 166 nA on a 50 nA bench bias, and more on the amplifier's own, and the feed-forward and the pull-down about 90 nA each
 - A 350 mV supply edge in 1 us moves VOUT by at most 54.7 mV from no load to 5 mA at every corner, except 61.5 mV on the rising edge at ff_hot and no load, and a step from no load to 5 mA undershoots at most 221 mV
-- VALID flags dropout on a falling supply and a loop lost upward, and stays low through power-up until the output has settled
+- VALID flags dropout on a falling supply and a loop lost upward, and on the start-up bench's 100 us supply ramps stays low through power-up until the output has settled
 - Trim range of -64 to +60 mV in 4 mV steps, searched in test mode through the on-chip comparator by synthesisable trim logic that closes timing on sky130_fd_sc_hd
 - Drawn core and detector, DRC clean in the kit's KLayout deck and Magic's rules and matched by LVS
 - Verilog-A model, fitted from block runs at each corner, within 0.0085 mV of the transistors
@@ -71,7 +71,7 @@ The source column says which netlists the bench simulated. "Extracted core" mean
 | VALID at the end of a supply ramp down to 1.15 V | 5.4e-09 of VIN | 3.1e-08 of VIN | 5.4e-06 of VIN | at most 0.1 of VIN | extracted core |
 | VOUT peak on that ramp, down and back | 1.2004 V | 1.2026 to 1.2058 V | 1.2179 V | at most 1.22 V | extracted core |
 | VALID with the gate saturated at VIN | -1.1e-08 of VIN | -1.1e-08 to 2.3e-08 of VIN | 3.8e-06 of VIN | at most 0.1 of VIN | extracted core |
-| Detector current, input at mid-rail | 159.32 nA | 166.29 nA | 190.7 nA | at most 400 nA | extracted detector |
+| Detector current, input at mid-rail, IBDET 50 nA from the bench | 159.32 nA | 166.29 nA | 190.7 nA | at most 400 nA | extracted detector |
 | VALID edges on a 10 ms gate ramp, 1.15 to 1.95 V | 4 edges | 4 edges | 4 edges | exactly 4 edges | extracted detector |
 | The same with mismatch | 4 edges |  | 4 edges | exactly 4 edges | extracted detector |
 | Feed-forward charge gain, rising and falling 1 us edges | 14.85 pF | 15.98 and 18.10 pF | 18.32 pF | 12 to 24 pF (project) | schematic |
