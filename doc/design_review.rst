@@ -228,7 +228,7 @@ The plan was reviewed before any circuit was built, against the specification an
      - The line steps at four loads are folded into the load_step deck. Its ngspice CPU at tt on the extracted core, one run on one core, went from 118 and 141 s in two runs at commit abca776 to 167 and 181 s at commit a5b1c78, which also adds the feed-forward and the pull-down, for four line steps where there was one.
      - CI time in the README
    * - 44
-     - On supply ramps other than 100 us, VALID can read high briefly, or rest near mid-rail, while VIN is below its range.
+     - On supply ramps other than 100 us, VALID can read high briefly, or rest near mid-rail, before VIN is in range.
      - weakens the flag
-     - A limit of use in the datasheet. A ready stage qualified by the supply is not built yet.
+     - A limit of use. A ready stage watching VIN is not built yet.
      - datasheet, Valid flag
